@@ -1,0 +1,1 @@
+"""Figures computed from spelt-whip's simulation results."""

@@ -1,0 +1,110 @@
+"""Tone amplitudes from a transient record, for the im3 and whole benches."""
+
+import math
+import sys
+from pathlib import Path
+
+
+class BadRecord(Exception):
+    """The record is missing, garbled or too short for the window asked for."""
+
+
+def read_record(path):
+    """(times, values) from an ngspice wrdata file of one vector: lines of 'time value'."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadRecord(f"{path}: no such record")
+    times, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = float(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise BadRecord(f"{path}:{number}: not a 'time value' line: {line.strip()[:60]!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise BadRecord(f"{path}:{number}: a value is not finite")
+        if times and time < times[-1]:
+            raise BadRecord(f"{path}:{number}: time runs backwards")
+        times.append(time)
+        values.append(value)
+    if len(times) < 2:
+        raise BadRecord(f"{path}: fewer than two points")
+    return times, values
+
+
+def resample(times, values, start, stop, count):
+    """count evenly spaced samples over [start, stop), by linear interpolation."""
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise BadRecord(f"the window {start:g} to {stop:g} s is not inside the record ({times[0]:g} to {times[-1]:g} s)")
+    samples, index = [], 0
+    for k in range(count):
+        time = start + (stop - start) * k / count
+        while times[index + 1] < time:
+            index += 1
+        left, right = times[index], times[index + 1]
+        share = 0 if right == left else (time - left) / (right - left)
+        samples.append(values[index] + share * (values[index + 1] - values[index]))
+    return samples
+
+
+def amplitude(samples, cycles):
+    """Peak amplitude of the component that makes exactly this many cycles over the samples."""
+    count = len(samples)
+    real = sum(value * math.cos(2 * math.pi * cycles * k / count) for k, value in enumerate(samples))
+    imag = sum(value * math.sin(2 * math.pi * cycles * k / count) for k, value in enumerate(samples))
+    return 2 * math.hypot(real, imag) / count
+
+
+def tone(times, values, frequency, start, stop, count=4096):
+    """Peak amplitude at frequency over the window, which must hold a whole number of its cycles."""
+    cycles = frequency * (stop - start)
+    if abs(cycles - round(cycles)) > 1e-6 * max(1, cycles) or round(cycles) < 1:
+        raise BadRecord(f"{frequency:g} Hz makes {cycles:g} cycles in the window, not a whole number")
+    return amplitude(resample(times, values, start, stop, count), round(cycles))
+
+
+def im3_dbc(times, values, low, high, start, stop, count=8192):
+    """Third-order intermodulation of two tones at low and high: the larger product over the weaker tone, in dBc."""
+    samples = resample(times, values, start, stop, count)
+    span = stop - start
+
+    def at(frequency):
+        cycles = frequency * span
+        if abs(cycles - round(cycles)) > 1e-6 * cycles:
+            raise BadRecord(f"{frequency:g} Hz makes {cycles:g} cycles in the window, not a whole number")
+        if round(cycles) >= count / 2:
+            raise BadRecord(f"{frequency:g} Hz is above the Nyquist frequency of {count} samples")
+        return amplitude(samples, round(cycles))
+
+    tones = min(at(low), at(high))
+    products = max(at(2 * low - high), at(2 * high - low))
+    if tones <= 0:
+        raise BadRecord("the tones are absent")
+    return 20 * math.log10(max(products, 1e-30) / tones)
+
+
+def main(argv):
+    """im3 RECORD LOW HIGH START STOP, or tone RECORD FREQUENCY START STOP NAME: prints 'name = value'."""
+    try:
+        kind, path, *numbers = argv
+        if kind == "im3":
+            low, high, start, stop = map(float, numbers)
+            print(f"im3_dbc = {im3_dbc(*read_record(path), low, high, start, stop):.4f}")
+        elif kind == "tone":
+            frequency, start, stop = map(float, numbers[:3])
+            print(f"{numbers[3]} = {tone(*read_record(path), frequency, start, stop):.6e}")
+        else:
+            raise ValueError
+    except BadRecord as error:
+        print(f"error: {error}")
+        return 1
+    except ValueError:
+        print("error: usage: im3 RECORD LOW HIGH START STOP | tone RECORD FREQUENCY START STOP NAME")
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

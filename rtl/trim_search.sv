@@ -1,0 +1,88 @@
+`timescale 1ns/1ps
+
+// Binary search for the offset trim code, in which the amplifier in trim mode is its own comparator.
+// For each bit from the MSB down, the trial code is applied with zero high for ZERO periods, so the
+// amplifier settles as a follower, and then with zero low for SETTLE periods, after which a high latch
+// decision clears the bit. Once bit 0 is decided, trim falls and zero stays high for DISCHARGE periods to
+// empty the feedback capacitor before done rises. In idle, load takes a stored code from code_in instead.
+module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter int DISCHARGE = 2)
+  (input logic clk, rst_n, start, load, input logic [5:0] code_in, input logic dec,
+   output logic trim, zero, output logic [5:0] code, output logic done);
+
+  localparam int LONGEST = ZERO > SETTLE ? (ZERO > DISCHARGE ? ZERO : DISCHARGE) : (SETTLE > DISCHARGE ? SETTLE : DISCHARGE);
+  localparam int WIDTH = $clog2(LONGEST + 1);
+
+  typedef enum logic [1:0] {IDLE, FOLLOW, COMPARE, DISCHARGING} phase_t;
+
+  phase_t phase;
+  logic [WIDTH-1:0] count;
+  logic [5:0] trial;
+  logic [5:0] decided;
+
+  // A high decision means the output went above vref, so the code is too high
+  assign decided = dec ? code & ~trial : code;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase <= IDLE;
+      count <= '0;
+      trial <= '0;
+      code <= 6'b100000;
+      trim <= 1'b0;
+      zero <= 1'b0;
+      done <= 1'b0;
+    end else
+      case (phase)
+        IDLE:
+          if (start) begin
+            phase <= FOLLOW;
+            count <= WIDTH'(ZERO - 1);
+            trial <= 6'b100000;
+            code <= 6'b100000;
+            trim <= 1'b1;
+            zero <= 1'b1;
+            done <= 1'b0;
+          end else if (load) begin
+            code <= code_in;
+            done <= 1'b1;
+          end
+
+        FOLLOW:
+          if (count != 0)
+            count <= count - 1'b1;
+          else begin
+            phase <= COMPARE;
+            count <= WIDTH'(SETTLE - 1);
+            zero <= 1'b0;
+          end
+
+        // The latch decides on every rising edge, so dec here is the decision of the previous edge and
+        // the amplifier has SETTLE - 1 periods to leave the threshold.
+        COMPARE:
+          if (count != 0)
+            count <= count - 1'b1;
+          else if (trial[0]) begin
+            phase <= DISCHARGING;
+            count <= WIDTH'(DISCHARGE - 1);
+            code <= decided;
+            trim <= 1'b0;
+            zero <= 1'b1;
+          end else begin
+            phase <= FOLLOW;
+            count <= WIDTH'(ZERO - 1);
+            trial <= trial >> 1;
+            code <= decided | (trial >> 1);
+            zero <= 1'b1;
+          end
+
+        DISCHARGING:
+          if (count != 0)
+            count <= count - 1'b1;
+          else begin
+            phase <= IDLE;
+            zero <= 1'b0;
+            done <= 1'b1;
+          end
+      endcase
+
+endmodule
