@@ -62,6 +62,8 @@ def tone(times, values, frequency, start, stop, count=4096):
     cycles = frequency * (stop - start)
     if abs(cycles - round(cycles)) > 1e-6 * max(1, cycles) or round(cycles) < 1:
         raise BadRecord(f"{frequency:g} Hz makes {cycles:g} cycles in the window, not a whole number")
+    if round(cycles) >= count / 2:
+        raise BadRecord(f"{frequency:g} Hz is above the Nyquist frequency of {count} samples")
     return amplitude(resample(times, values, start, stop, count), round(cycles))
 
 
@@ -85,11 +87,23 @@ def im3_dbc(times, values, low, high, start, stop, count=8192):
     return 20 * math.log10(max(products, 1e-30) / tones)
 
 
+def gain_db(output, source, frequency, start, stop):
+    """Gain in dB from the source record's tone to the output record's, at one frequency over one window."""
+    drive = tone(*source, frequency, start, stop)
+    if drive <= 0:
+        raise BadRecord("the source tone is absent")
+    return 20 * math.log10(max(tone(*output, frequency, start, stop), 1e-30) / drive)
+
+
 def main(argv):
-    """im3 RECORD LOW HIGH START STOP, or tone RECORD FREQUENCY START STOP NAME: prints 'name = value'."""
+    """im3 RECORD LOW HIGH START STOP, tone RECORD FREQUENCY START STOP NAME, or
+    gain OUTPUT SOURCE FREQUENCY START STOP NAME: prints 'name = value'."""
     try:
         kind, path, *numbers = argv
-        if kind == "im3":
+        if kind == "gain":
+            source, (frequency, start, stop), name = read_record(numbers[0]), map(float, numbers[1:4]), numbers[4]
+            print(f"{name} = {gain_db(read_record(path), source, frequency, start, stop):.4f}")
+        elif kind == "im3":
             low, high, start, stop = map(float, numbers)
             print(f"im3_dbc = {im3_dbc(*read_record(path), low, high, start, stop):.4f}")
         elif kind == "tone":
@@ -100,8 +114,9 @@ def main(argv):
     except BadRecord as error:
         print(f"error: {error}")
         return 1
-    except ValueError:
-        print("error: usage: im3 RECORD LOW HIGH START STOP | tone RECORD FREQUENCY START STOP NAME")
+    except (ValueError, IndexError):
+        print("error: usage: im3 RECORD LOW HIGH START STOP | tone RECORD FREQUENCY START STOP NAME"
+              " | gain OUTPUT SOURCE FREQUENCY START STOP NAME")
         return 2
     return 0
 

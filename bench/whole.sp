@@ -1,0 +1,77 @@
+spelt_whip whole: supply ramp, start-up, trim search, normal mode and a 1 MHz tone
+
+* supply ramp 0 to 1 us, reference divider
+vdd vdd_src 0 pwl(0 0 1u {vdd})
+rdd vdd_src vdd 1
+rref1 vdd vref 20k
+rref2 vref 0 20k
+
+* tester: clock at 1 MHz with 1 ns edges, reset released at 6 us, start taken at the edge of 7.5 us
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 6u 0 6.001u {vdd})
+rrst rst_src rst_n 1k
+vstart start_src 0 pwl(0 0 7u 0 7.001u {vdd} 8u {vdd} 8.001u 0)
+rstart start_src start 1k
+rload load 0 1k
+rci5 ci5 0 1k
+rci4 ci4 0 1k
+rci3 ci3 0 1k
+rci2 ci2 0 1k
+rci1 ci1 0 1k
+rci0 ci0 0 1k
+
+* whip: a 20 mV tone at 1 MHz from 95 us, behind 8 pF
+vemf emf 0 dc 0 sin(0 20m 1meg 95u)
+cwhip emf inn 8p
+
+* mixer input
+cload out 0 2p
+
+xlogic vdd 0 clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero code5 code4 code3 code2 code1 code0 done trim_logic
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
+.include trim_logic.inc
+.include ../spice/spelt_whip.spice
+
+.control
+save v(out) v(vref) v(done) v(emf) v(trim) v(zero) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(dec) v(vdd)
+tran 2n 106u 0 20n
+
+* search timing and code
+meas tran done_at when v(done) = 0.9 rise = 1
+let high = v(vdd)[length(v(vdd)) - 1]
+let bits = (v(code5) gt high / 2) * 32 + (v(code4) gt high / 2) * 16 + (v(code3) gt high / 2) * 8 + (v(code2) gt high / 2) * 4 + (v(code1) gt high / 2) * 2 + (v(code0) gt high / 2)
+let code_final = bits[length(bits) - 1]
+let done_us = done_at * 1e6
+echo "code_final = $&code_final"
+echo "done_us = $&done_us"
+
+* output offset 40 and 60 us after done, each averaged over 1 us
+let offset = v(out) - v(vref)
+let from40 = done_at + 39u
+let to40 = done_at + 40u
+let from60 = done_at + 59u
+let to60 = done_at + 60u
+meas tran offset40 avg offset from=$&from40 to=$&to40
+meas tran offset60 avg offset from=$&from60 to=$&to60
+let offset_40us_mv = abs(offset40) * 1e3
+let offset_60us_mv = abs(offset60) * 1e3
+let offset_signed_mv = offset60 * 1e3
+let offset_mv = offset_40us_mv
+if offset_60us_mv > offset_mv
+  let offset_mv = offset_60us_mv
+end
+echo "offset_40us_mv = $&offset_40us_mv"
+echo "offset_60us_mv = $&offset_60us_mv"
+echo "offset_signed_mv = $&offset_signed_mv"
+echo "offset_mv = $&offset_mv"
+
+* A passing code: the search finished, did not end on a rail code, and left the offset within 0.8 mV.
+let trim_pass = (done_at gt 0) * (code_final gt 0) * (code_final lt 63) * (offset_mv le 0.8)
+echo "trim_pass = $&trim_pass"
+
+* records for the gain over ten cycles of the tone
+linearize v(out) v(emf)
+wrdata whole_out.txt v(out)
+wrdata whole_emf.txt v(emf)
+.endc
