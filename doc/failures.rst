@@ -1,0 +1,33 @@
+Design failures and their fixes
+===============================
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+
+Standard-threshold PMOS leaves no headroom
+------------------------------------------
+A pfet_01v8 of W=4 L=0.5 needs 1.14 V of Vsg at 10 uA at tt and 1.26 V at ss_cold (dev sweep at the four corners).
+A folding source and a cascode in series cannot both stay saturated on 1.62 V with that.
+Fix: every PMOS in the signal path of sw_opamp is pfet_01v8_lvt, which needs 0.61 V at tt and 0.79 V at ss_cold.
+
+Folding sources at L 0.5 stole the signal current
+-------------------------------------------------
+With the folding sources at L=0.5 the open-loop gain at 1 MHz was 35.8 dB, which is a GBW near 62 MHz instead
+of the 170 MHz that gm1/Cc predicts. The LVT PMOS at L=0.5 has an Early voltage near 1 V, so each source's
+output conductance (0.65 mS) took a large share of the pair's signal current from the cascode (0.88 mS), and its
+drain current fell to 0.69 mA instead of 0.9 mA, which left the cascodes with 64 uA.
+Fix: the folding sources are L=1 and 100 units (1 mA) each, and the cascode bias keeps them about 0.1 V above
+saturation. GBW is now about 170 MHz at tt.
+
+Nulling resistor moved the crossover
+------------------------------------
+A res_high_po of W=1 L=1 as the Miller nulling resistor is about 700 ohm, most of it head resistance. Its zero
+sat at 44 MHz, the loop gain flattened near 0 dB above it, and the loop crossed at 330 MHz with 56 degrees.
+Fix: a res_generic_po of W=1 L=3 (about 150 ohm), just above 1/gm of the second stage, which puts the zero in
+the left half plane far above the crossover. The loop now crosses at 54 MHz with about 80 degrees at tt.
+
+Measurements that ngspice does not take
+---------------------------------------
+``meas`` refuses noise analyses, so the noise bench runs a one-point ``.noise`` at 10 MHz and prints
+inoise_spectrum directly. A control loop of 64 ``op`` runs kept its results in a plot that each ``op``
+replaced, so the dac bench sweeps one source with ``dc`` and derives the six code pins from it.
+In the control language ``>`` redirects output, so comparisons in ``let`` use ``gt`` and ``lt``.
