@@ -31,3 +31,12 @@ Measurements that ngspice does not take
 inoise_spectrum directly. A control loop of 64 ``op`` runs kept its results in a plot that each ``op``
 replaced, so the dac bench sweeps one source with ``dc`` and derives the six code pins from it.
 In the control language ``>`` redirects output, so comparisons in ``let`` use ``gt`` and ``lt``.
+
+Standard-threshold PMOS in the bias references
+----------------------------------------------
+The first whole run drew 25.8 mW, the output sat at 0.30 V and the loop was open. The pbias and pcas diodes in
+sw_bias were still pfet_01v8, while the devices they bias in sw_opamp had moved to pfet_01v8_lvt. pbias then sat
+0.4 V too low, so every LVT folding source and the second-stage load ran several times their current.
+Fix: the pbias diode and its cascode, and both pcas devices, are pfet_01v8_lvt, with the pbias diode at W=4 L=1,
+the unit of the op-amp's PMOS sources. The op point at tt then gives 0.94 mA per folding source, 1.54 mA in the
+second stage, out 1.2 mV from vref and 6.7 mW.

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, and each finding below came with a failing case. A
+second reading of the plan added R1 and R2. The results are from ``signoff run signoff/spelt_whip.toml`` on the
+schematic, with 20 mismatch samples where the row asks for them, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR1
+     - In trim mode the op-amp integrates through Cf, and a 0.1 mV overdrive needed 12 to 31 us to pull the
+       output back from the opposite rail at ss_hot.
+     - High
+     - Each bit starts with zero high, so the output settles as a follower at the threshold. The inn to vref
+       gate is about 400 ohm at ss_cold, the clock is 1 MHz and trim_search waits SETTLE = 3 periods per bit.
+     - trimstep at every corner gives 0.24 to 0.99 us, except 2.42 us at ss_cold against our own 1.5 us row,
+       which is pending. whole at every corner with 20 samples trims every sample, worst 0.50 mV at ss_hot.
+   * - DR2
+     - cap_mim_m3_1 moves +12.0% and -11.4% over the cap corners, a 2.03 dB spread against the 2.0 dB gain
+       window.
+     - Medium
+     - None within the specification. Cf is one 44.65 um square, centred near 4.02 pF with its wiring.
+     - ac at every corner prints the gain to 0.01 dB. 5.02 dB at ss_hot and ss_cold, 7.04 dB at ff_cold, so
+       gain_1mhz and function_gain_corners are pending at ff_cold.
+   * - DR3
+     - Cf still holds the last decision when trim ends, and at ss_hot 0.32 mV would be left after 40 us.
+     - Medium
+     - zero stays high for two periods after trim falls, with Rf closed, before done rises.
+     - whole prints the offset 40 and 60 us after done. The two differ by at most 0.00004 mV in any worst
+       sample, and the worst is 0.50 mV at ss_hot.
+   * - DR4
+     - gm/Id of the pair rises at -40 C, so a 14.5 mV range at 27 C would fall to about 11 mV.
+     - Medium
+     - The range is set to about 17 mV at 27 C.
+     - dac at every corner. The smallest range is 13.5 mV (above centre) and 13.7 mV (below) at ss_cold.
+   * - DR5
+     - At ff_cold the crossover rises faster than the second pole, and ratios budgeted at typical would leave
+       50 to 54 degrees.
+     - Medium
+     - The pole ratios are sized at typical for ff_cold.
+     - stb at every corner gives 79.9 degrees at worst (ff_cold, follower mode) and 82.2 in normal mode there.
+   * - DR6
+     - The whole and drift runs set the length of CI.
+     - Low
+     - A budget of 60 s of CPU for each.
+     - One whole run at ss_hot (sample 1) took 20.6 s of CPU and one drift run 18.9 s (17.1 s search, 1.8 s
+       hold), each on one thread, timed with ``/usr/bin/time`` on the decks of the signoff run.
+   * - DR7
+     - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
+     - Low
+     - The budget is 1.76 mV, and drift holds the code at all four combinations of 1.62 or 1.98 V and
+       -40 or 85 C, with the temperatures checked in its logs.
+     - drift at tt, ss_hot and ff_cold with 20 samples. The worst is 0.80 mV at ff_cold (sample 7).
+   * - R1
+     - With zero high the reset gate shorts Cf, beta rises towards 1 and a 300 ohm gate would leave about
+       8 degrees in the follower, negative at ff_cold.
+     - High
+     - About 10 kohm of res_high_po is in series with the reset gate, so Cf still sets beta at crossover.
+     - stb runs the follower mode at every corner too, held by our own row follower_phase_margin at 55 degrees.
+       It gives 79.9 to 86.8 degrees.
+   * - R2
+     - A half-unit sink moves the comparison by a quarter LSB, and on the wrong node it would leave 1.25 LSB.
+     - High
+     - A full unit is switched onto foldn in trim mode alone, which is the node that loses current as the code
+       rises. It moves the comparison down by half an LSB.
+     - shift compares trim and normal mode at codes 31 and 32, held by our own row trim_shift at 0.4 to
+       0.6 LSB of the mean step. It gives 0.476 to 0.517 LSB over the corners. The centre step is the
+       major carry and differs from the mean step by up to 18% at the corners (0.38 mV at ff_cold against a
+       mean of 0.46 mV), so the search can leave at most 0.43 mV there (ss_hot).

@@ -27,16 +27,42 @@ output drives a current-switching mixer DC-coupled, so the input offset is trimm
 
 ## Results
 
-Figures from `signoff run signoff/spelt_whip.toml` on the schematic (the first run of the first cut, tt, ss_hot,
-ss_cold and ff_cold). The first cut does not work yet, and every row that is not met is in signoff/pending with
-its reason.
+Every figure below is a schematic figure, from `signoff run signoff/spelt_whip.toml` at tt, ss_hot, ss_cold and
+ff_cold, with 20 fixed-seed mismatch samples where a row asks for them (run of 2026-12-22, first cut). Nothing is
+drawn or extracted yet. Rows that are missed or not measured are listed in signoff/pending with their reasons.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_gain_typical | 5 to 7 dB | -61.0 dB | tt | missed |
-| function_offset_typical | at most 0.8 mV | 553 mV | tt | missed |
-| dac_monotonic | at least 0 LSB | 0.73 LSB | tt sample 11 | met |
-| power | at most 9.5 mW | 25.8 mW | tt | missed |
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| function_gain_typical | 5 to 7 | 5.99 | dB | tt | met |
+| function_gain_corners | 5 to 7 | 7.03 | dB | ff_cold | missed |
+| function_offset_typical | at most 0.8 | 0.0005 | mV | tt | met |
+| function_offset_corners | at most 0.8 | 0.051 | mV | ss_cold | met |
+| offset_trimmed | at most 0.8 | 0.50 | mV | ss_hot sample 17 | met |
+| trim_search | at least 1 | 1 | pass | every sample | met |
+| offset_drift | at most 2 | 0.80 | mV | ff_cold sample 7 | met |
+| trim_range_pos | at least 12 | 13.5 | mV | ss_cold | met |
+| trim_range_neg | at least 12 | 13.7 | mV | ss_cold | met |
+| dac_monotonic | at least 0 | 0.66 | LSB | tt sample 18 | met |
+| offset_untrimmed_sigma | at most 3 | 1.02 | mV | tt, 20 samples | met (stretch) |
+| gain_1mhz | 5 to 7 | 7.04 | dB | ff_cold | missed |
+| flatness | at most 1 | 0.47 | dB | ff_cold | met |
+| rolloff_30mhz | at least -3 | -1.23 | dB | ss_hot | met |
+| bandwidth | at least 45 | 55.4 | MHz | ss_hot | met (stretch) |
+| phase_margin | at least 55 | 79.9 | deg | ff_cold | met |
+| startup | at most 5 | 1.26 | us | ss_cold | met |
+| noise_10mhz | at most 10 | 7.16 | nV/rtHz | ss_hot | met |
+| im3 | at most -50 | -73.8 | dBc | ss_cold | met |
+| power | at most 9.5 | 6.70 | mW | tt | met |
+| model_gain_10mhz | at most 0.5 | | dB | | not built |
+| logic_bench, logic_reset | 0 | | count | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0 | | | | not built |
+| trim_decide (own) | at most 1.5 | 2.42 | us | ss_cold | missed |
+| latch_decisions (own) | 0 | 0 | count | every corner | met |
+| trim_shift (own) | 0.4 to 0.6 | 0.476 | LSB | ss_cold | met |
+| follower_phase_margin (own) | at least 55 | 79.9 | deg | ff_cold | met |
+
+The gain rows miss at ff_cold because cap_mim_m3_1 spreads 2.03 dB over its corners against the 2.0 dB window.
+The notes in doc/ keep each design failure, and doc/design_review.rst the findings of the plan's review.
 
 ## Blocks
 
