@@ -6,6 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all sim test pytest signoff clean
 

@@ -14,6 +14,8 @@ iprobe 0 out dc 0 ac 0
 xfb vdd 0 out inn vref trim zero sw_dcfb
 xdac vdd 0 nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn sw_trimdac
 xlatch vdd 0 clk trim out vref dec sw_latch
+xwiring 0 inn out foldp foldn sw_wiring
+.include ../spice/spelt_whip.spice
 
 * Return ratio of the negative-feedback loop: rr = -1/(1 - 1/d), with
 * d = 2(i1 v2 - v1 i2) - v1 - i2 from a voltage run (1) and a current run (2).

@@ -32,6 +32,8 @@ xamp vdd 0 inp inn out nbias ncas pbias pcas foldp foldn sw_opamp
 xfb vdd 0 out inn vref trim zero sw_dcfb
 xdac vdd 0 nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn sw_trimdac
 xlatch vdd 0 clk trim out vref dec sw_latch
+xwiring 0 inn out foldp foldn sw_wiring
+.include ../spice/spelt_whip.spice
 
 .control
 op

@@ -40,3 +40,11 @@ sw_bias were still pfet_01v8, while the devices they bias in sw_opamp had moved 
 Fix: the pbias diode and its cascode, and both pcas devices, are pfet_01v8_lvt, with the pbias diode at W=4 L=1,
 the unit of the op-amp's PMOS sources. The op point at tt then gives 0.94 mA per folding source, 1.54 mA in the
 second stage, out 1.2 mV from vref and 6.7 mW.
+
+Wire loads inside a block that is to be drawn
+---------------------------------------------
+LVS refuses ideal capacitors, and the extraction of a drawn block carries its own wiring. The estimated loads
+on inn, out, foldp and foldn therefore moved out of sw_opamp into sw_wiring in spice/spelt_whip.spice, which the
+benches that wire the blocks themselves (stb, trimstep) instantiate too. The 30 fF estimate on the op-amp's
+first-stage output had no place outside the block and was dropped. It is small beside the 7 pF Miller capacitor
+on that node, and the extracted layout restores the real figure.

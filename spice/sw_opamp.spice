@@ -33,12 +33,4 @@ xmp5 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=60 ad=87 as=87 p
 xcc out comp sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 xrz comp first sky130_fd_pr__res_generic_po w=1 l=3
 
-* estimated wire loads
-* inn runs from the pair to Cf, the trim gates and the whip pad, out to the mixer and the latch.
-cwinn inn vss 60f
-cwout out vss 150f
-cwfoldp foldp vss 40f
-cwfoldn foldn vss 40f
-cwfirst first vss 30f
-
 .ends sw_opamp
