@@ -48,3 +48,15 @@ on inn, out, foldp and foldn therefore moved out of sw_opamp into sw_wiring in s
 benches that wire the blocks themselves (stb, trimstep) instantiate too. The 30 fF estimate on the op-amp's
 first-stage output had no place outside the block and was dropped. It is small beside the 7 pF Miller capacitor
 on that node, and the extracted layout restores the real figure.
+
+Trim decisions slow at ss_cold
+------------------------------
+The trimstep bench needed 2.42 us at ss_cold to carry a 0.1 mV decision 20 mV past vref, against 0.24 to
+0.99 us at the other corners. The output ramped at 7.8 mV/us, and it scaled with the overdrive, so the op-amp
+was not at fault. Probing the inn to vref gate during the ramp gave 2.6 kohm, not the 400 ohm that an early
+operating point had shown. That point was run without ngspice's hsa mode, in which the kit's multi-finger devices
+simulate wrongly. At mid-rail on 1.62 V the standard NMOS of that gate has almost no gate drive at -40 C, and
+Ron Cf (12 ns) dominated the integrator's time constant.
+Fix: both devices of the gate are LVT, each W=40 in eight fingers, which gives 290 ohm at ss_cold and 31 ohm at
+ff_cold. trimstep then gives 0.16 to 0.49 us over the corners. Every quick deck outside signoff now loads a
+.spiceinit with ``set ngbehavior=hsa``.

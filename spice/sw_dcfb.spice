@@ -19,9 +19,10 @@ xnrf rfgate trim_b out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xprf rfgate trim out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * inn to vref, closed while deciding
-* Below 300 ohm at ss_cold, and under 60 fF on inn.
-xnref inn decide vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xpref inn decide_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
+* Both devices are LVT because their gates see only 0.81 V of drive at mid-rail on 1.62 V. The pair is
+* 290 ohm at ss_cold (2.6 kohm with a standard NMOS of W=10), for about 120 fF on inn.
+xnref inn decide vref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.4 ps=52.9
+xpref inn decide_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.4 ps=52.9
 
 * reset gate, out to inn while zero is high
 * The 10 kohm keeps Cf in charge of beta at the follower's crossover, so the follower stays stable.
