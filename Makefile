@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 .PHONY: all sim test pytest signoff clean
 

@@ -64,8 +64,10 @@ def code_bits(code):
     return {f"bit{k}": (int(code) >> k) & 1 for k in range(6)}
 
 
-def deck(title, header, netlist, body, extra=()):
-    lines = [f"* {title}", f'.include "{header}"', f".temp {SEARCH_POINT[0]}", f".param vdd={SEARCH_POINT[1]}", *extra,
+def deck(title, header, netlist, body, extra=(), point=SEARCH_POINT):
+    """A deck at the header's corner, moved to point (temperature, supply) unless point is None."""
+    moved = [f".temp {point[0]}", f".param vdd={point[1]}"] if point else []
+    lines = [f"* {title}", f'.include "{header}"', *moved, *extra,
              f'.include "{netlist}"', f'.include "{ROOT}/spice/spelt_whip.spice"', body, ".end", ""]
     return "\n".join(lines)
 

@@ -1,0 +1,107 @@
+Crossings of the ranges
+=======================
+
+The four CI corners leave out some crossings of process, supply, temperature and passives. ``make crossings``
+runs the short block benches once at each of them, from crossings/spelt_whip_crossings.toml, on the schematic
+and without mismatch. The logs and a summary land in build/crossings/. It is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - typical
+   * - ss_cold_high
+     - ss
+     - 1.98 V
+     - -40 C
+     - typical
+   * - ss_passives_low
+     - ss
+     - 1.62 V
+     - 85 C
+     - res and cap low
+   * - ff_passives_high
+     - ff
+     - 1.98 V
+     - -40 C
+     - res and cap high
+
+Results of the run of 2026-12-22 (benches ac, stb, startup, dac, latch, trimstep and shift, after the inn to vref
+gate was made LVT). Every block works at every crossing. The only row missed is gain_1mhz at ss_passives_low,
+which has the low MIM corner of ff_cold and misses for the same reason (the 2.03 dB spread of cap_mim_m3_1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_hot_low
+     - ss_cold_high
+     - ss_passives_low
+     - ff_passives_high
+   * - gain_1mhz (dB)
+     - 5.996
+     - 5.998
+     - 7.037 (missed)
+     - 5.018
+   * - flatness (dB)
+     - 0.24
+     - 0.31
+     - 0.45
+     - 0.17
+   * - rolloff_30mhz (dB)
+     - -0.93
+     - -0.61
+     - -0.75
+     - -0.93
+   * - bandwidth (MHz)
+     - 63.9
+     - 82.3
+     - 71.0
+     - 65.3
+   * - phase_margin, worst mode (deg)
+     - 80.8
+     - 83.5
+     - 79.6
+     - 85.7
+   * - startup (us)
+     - 0.83
+     - 0.63
+     - 0.95
+     - 0.57
+   * - trim_range_pos / neg (mV)
+     - 22.1 / 22.4
+     - 13.4 / 13.5
+     - 23.7 / 24.6
+     - 13.5 / 13.5
+   * - dac min_step_lsb
+     - 0.87
+     - 0.96
+     - 0.95
+     - 0.80
+   * - latch_decisions (errors)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_decide (us)
+     - 0.28
+     - 0.22
+     - 0.30
+     - 0.25
+   * - trim_shift (LSB)
+     - 0.520
+     - 0.478
+     - 0.490
+     - 0.520
+
+Note that the trim range reaches 24.6 mV at ss_passives_low, above the 20 mV that the plan budgeted at 85 C.
+No row bounds it from above, and the wider range costs only resolution there (an LSB of 0.77 mV, so the
+trimmed residual can reach 0.38 mV plus the other errors).
