@@ -19,9 +19,9 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
        output back from the opposite rail at ss_hot.
      - High
      - Each bit starts with zero high, so the output settles as a follower at the threshold. The inn to vref
-       gate is about 400 ohm at ss_cold, the clock is 1 MHz and trim_search waits SETTLE = 3 periods per bit.
-     - trimstep at every corner gives 0.24 to 0.99 us, except 2.42 us at ss_cold against our own 1.5 us row,
-       which is pending. whole at every corner with 20 samples trims every sample, worst 0.50 mV at ss_hot.
+       gate is LVT, 290 ohm at ss_cold, the clock is 1 MHz and trim_search waits SETTLE = 3 periods per bit.
+     - trimstep at every corner gives 0.16 to 0.49 us against our own 1.5 us row (2.42 us at ss_cold before
+       the gate was made LVT, see doc/failures.rst). whole at every corner with 20 samples trims every sample.
    * - DR2
      - cap_mim_m3_1 moves +12.0% and -11.4% over the cap corners, a 2.03 dB spread against the 2.0 dB gain
        window.
@@ -70,7 +70,10 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
      - High
      - A full unit is switched onto foldn in trim mode alone, which is the node that loses current as the code
        rises. It moves the comparison down by half an LSB.
-     - shift compares trim and normal mode at codes 31 and 32, held by our own row trim_shift at 0.4 to
+     - residual searches with a bench offset in series with inp that puts the untrimmed offset just inside
+       either end of the centre step, held by our own row trim_residual (at most half an LSB plus 0.16 mV) at tt
+       and ss_hot. It gives 0.59 and 0.81 of that budget (at most 0.41 mV at ss_hot). shift compares trim and
+       normal mode at codes 31 and 32, held by our own row trim_shift at 0.4 to
        0.6 LSB of the mean step. It gives 0.476 to 0.517 LSB over the corners. The centre step is the
        major carry and differs from the mean step by up to 18% at the corners (0.38 mV at ff_cold against a
        mean of 0.46 mV), so the search can leave at most 0.43 mV there (ss_hot).

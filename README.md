@@ -84,6 +84,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 ## Use
 
     make sim     # the whole bench at typical: ramp, start-up, trim search, 1 MHz tone
-    make test    # builds the logic, runs its testbench and the pytest tests, then signoff run on each configuration
+    make test    # builds the logic and the layouts, runs the logic testbench and the pytest tests,
+                 # then signoff run on each configuration in signoff/
+    make gds     # the layouts of sw_opamp and sw_trimdac, into build/gds/
+    make crossings  # the block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
 
 `.ci/run` installs what the project uses and calls `make test`, then prints signoff/pending.
