@@ -60,3 +60,28 @@ Ron Cf (12 ns) dominated the integrator's time constant.
 Fix: both devices of the gate are LVT, each W=40 in eight fingers, which gives 290 ohm at ss_cold and 31 ohm at
 ff_cold. trimstep then gives 0.16 to 0.49 us over the corners. Every quick deck outside signoff now loads a
 .spiceinit with ``set ngbehavior=hsa``.
+
+Implants drawn per island in sw_opamp
+-------------------------------------
+The first DRC run of the op-amp layout failed nsdm.1, psdm.1 and lvtn.2. Each finger island had its own implant
+and lvtn rectangle, and the 0.4 to 0.6 um gaps between islands fell under the spacing rules once each
+rectangle's margin was added.
+Fix: one implant rectangle and one lvtn rectangle for each row, across all its islands.
+
+DAC dummies on the nbias gate
+-----------------------------
+LVS drops a dummy only when its gate is on vss too. The dummies at the ends of the unit row first shared the
+nbias poly and were counted as devices.
+Fix: the nbias poly is cut beside the edge dummies and contacted in a wider gap there, and the dummies' own
+poly goes to the vss spines.
+
+Unit columns overlapping when resized
+-------------------------------------
+The DAC array was first given as a column pitch, so a wider unit made the columns overlap (325 licon.2 errors).
+Fix: the array takes the gap between columns as its parameter and derives the pitch, and each contact row
+starts on the 5 nm grid.
+
+KLayout's output variable
+-------------------------
+KLayout passes ``-rd output=...`` as a global named output. A module variable of that name replaced it, and
+``Layout.write`` could not tell the format. No script variable is named output now.

@@ -9,3 +9,8 @@ build/gds/%.gds: layout/%.py
 
 .PHONY: gds
 gds: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/gds/$(cell).gds))
+
+# pictures of the layouts for doc/, made by scripts/layout_png.py and committed
+.PHONY: layout-png
+layout-png: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+	for cell in $(DRAWN); do $(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png; done
