@@ -38,7 +38,7 @@ module trim_search_tb;
       passed++;
     else begin
       failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0t: %s", $time, what);
     end
   endfunction
 
@@ -121,6 +121,8 @@ module trim_search_tb;
   endtask
 
   initial begin
+    $timeformat(-9, 1, " ns", 1);
+
     // Reset before any clock edge
     #(PERIOD / 8);
     rst_n = 1'b0;

@@ -1,0 +1,234 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of trim_search around the real-number model
+module trim_search_model_tb;
+
+  localparam real PERIOD = 1000.0;
+  localparam int DRAWN = 48;
+  localparam real SPAN_V = 20.0e-3;
+  localparam real MARGIN_V = 10.0e-6;
+  localparam int NORMAL_PERIODS = 10;
+
+  // After one zero period from a rail the follower is still about 1 mV from its settled value, which two
+  // periods of integration refer back to the input as about 1.3 uV. A drawn offset that close to a code
+  // step may end on either side of it, so the code check accepts both codes there and the residual decides.
+  localparam real BAND_V = 5.0e-6;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic start = 1'b0;
+  logic load = 1'b0;
+  logic [5:0] code_in = 6'b000000;
+  logic dec, trim, zero, done;
+  logic [5:0] code;
+  real emf = 0.0;
+  real offset = 0.0;
+  real out, vref;
+
+  int unsigned seed = 5813;
+  int steps[8] = '{1, 2, 16, 31, 32, 33, 48, 63};
+  int passed = 0;
+  int failed = 0;
+  int cases = 0;
+
+  trim_search dut (.*);
+  spelt_whip_model model (.*);
+
+  // Timing and model values as built
+  int zero_periods = dut.ZERO;
+  int bit_periods = dut.ZERO + dut.SETTLE;
+  int search_periods = 6 * (dut.ZERO + dut.SETTLE) + dut.DISCHARGE;
+  real lsb = model.LSB_V;
+  real shift = model.SHIFT_LSB;
+  real vos = model.VOS_V;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Watchdog
+  initial begin
+    #20ms;
+    $display("error: time-out at %0t, the bench did not finish", $time);
+    $fatal(1);
+  end
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic void check(input bit ok, input string what);
+    if (ok)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0t: %s", $time, what);
+    end
+  endfunction
+
+  // Icarus 13 misreads $isunknown on a concatenation, so the reduction XOR stands in
+  function automatic bit at_reset_state();
+    return ^{trim, zero, code, done} !== 1'bx && trim == 1'b0 && zero == 1'b0 && code == 6'b100000 && done == 1'b0;
+  endfunction
+
+  // Position of an untrimmed offset on the code scale of trim mode. The search keeps the largest code
+  // whose trim-mode output is not above vref, and the shift of trim mode makes that the code whose
+  // normal-mode output is nearest vref.
+  function automatic real code_scale(input real untrimmed);
+    return 31.5 + shift - untrimmed / lsb;
+  endfunction
+
+  function automatic int clamp(input int value);
+    return value < 0 ? 0 : value > 63 ? 63 : value;
+  endfunction
+
+  // Untrimmed offset at the step from code k - 1 up to code k
+  function automatic real step_at(input int k);
+    return lsb * (31.5 + shift - k);
+  endfunction
+
+  function automatic real normal_residual(input real untrimmed, input int value);
+    return untrimmed + lsb * (value - 31.5);
+  endfunction
+
+  // One search, with start or load pulsed at chosen edges; negative means never
+  task automatic search(input real untrimmed, input int start_at = -1, input int load_at = -1);
+    real scale = code_scale(untrimmed);
+    int raw = $rtoi($floor(scale));
+    int expected = clamp(raw);
+    bit in_range = raw >= 0 && raw <= 63;
+    real fraction = scale - raw;
+    int neighbour = clamp(fraction < 0.5 ? raw - 1 : raw + 1);
+    real to_step = lsb * (fraction < 0.5 ? fraction : 1.0 - fraction);
+    int finish = -1;
+    real residual;
+    string label = $sformatf("search from %0.4f mV", untrimmed * 1.0e3);
+    if (start_at >= 0)
+      label = {label, $sformatf(" with start at period %0d", start_at)};
+    if (load_at >= 0)
+      label = {label, $sformatf(" with load at period %0d", load_at)};
+    cases++;
+
+    offset = untrimmed - vos;
+    for (int n = 0; n <= search_periods + 2; n++) begin
+      @(negedge clk);
+      start = n == 0 || n == start_at;
+      load = n == load_at;
+      code_in = load ? ~6'(expected) : 6'b000000;
+      @(posedge clk);
+      #1;
+      if (done === 1'b1 && finish < 0)
+        finish = n;
+    end
+    start = 1'b0;
+    load = 1'b0;
+    code_in = 6'b000000;
+
+    repeat (NORMAL_PERIODS) @(posedge clk);
+    #1;
+    residual = out - vref;
+
+    check(finish == search_periods && trim === 1'b0 && zero === 1'b0,
+          $sformatf("%s: done after %0d periods with trim %b zero %b, expected %0d periods with both low",
+                    label, finish, trim, zero, search_periods));
+    check(code === 6'(expected) || (in_range && to_step < BAND_V && code === 6'(neighbour)),
+          $sformatf("%s ends on code %0d, expected %0d", label, code, expected));
+    if (in_range)
+      check(magnitude(residual) <= lsb / 2.0 + MARGIN_V,
+            $sformatf("%s leaves %0.4f mV in normal mode, over half an LSB", label, residual * 1.0e3));
+    else
+      check(magnitude(residual - normal_residual(untrimmed, expected)) <= MARGIN_V,
+            $sformatf("%s leaves %0.4f mV in normal mode, expected %0.4f mV on the rail code", label,
+                      residual * 1.0e3, normal_residual(untrimmed, expected) * 1.0e3));
+  endtask
+
+  task automatic load_code(input real untrimmed, input logic [5:0] value);
+    real residual;
+    cases++;
+    offset = untrimmed - vos;
+    @(negedge clk);
+    code_in = value;
+    load = 1'b1;
+    @(negedge clk);
+    load = 1'b0;
+    code_in = 6'b000000;
+    check(code === value && done === 1'b1 && trim === 1'b0 && zero === 1'b0,
+          $sformatf("load of %b gives code %b done %b trim %b zero %b", value, code, done, trim, zero));
+    repeat (NORMAL_PERIODS) @(posedge clk);
+    #1;
+    residual = out - vref;
+    check(magnitude(residual - normal_residual(untrimmed, value)) <= MARGIN_V,
+          $sformatf("load of %b leaves %0.4f mV in normal mode, expected %0.4f mV", value, residual * 1.0e3,
+                    normal_residual(untrimmed, value) * 1.0e3));
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+
+    // Reset before any clock edge
+    #(PERIOD / 8);
+    rst_n = 1'b0;
+    #1;
+    check(at_reset_state(), $sformatf("reset state while in reset: trim %b zero %b code %b done %b", trim, zero, code, done));
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #1;
+    check(at_reset_state(), $sformatf("reset state after release: trim %b zero %b code %b done %b", trim, zero, code, done));
+
+    // Drawn offsets over the range and past both ends
+    repeat (DRAWN)
+      search(-SPAN_V + 2.0 * SPAN_V * real'($urandom(seed) % 1000001) / 1.0e6);
+
+    // Either side of chosen code steps
+    foreach (steps[i]) begin
+      search(step_at(steps[i]) - 0.05 * lsb);
+      search(step_at(steps[i]) + 0.05 * lsb);
+    end
+
+    // Either side of both ends of the range, and well past them
+    search(step_at(0) - 0.05 * lsb);
+    search(step_at(0) + 0.05 * lsb);
+    search(step_at(64) - 0.05 * lsb);
+    search(step_at(64) + 0.05 * lsb);
+    search(25.0e-3);
+    search(-25.0e-3);
+
+    // Start and load while busy are ignored
+    search(3.3e-3, 1);
+    search(3.3e-3, bit_periods + zero_periods + 1);
+    search(-7.1e-3, 6 * bit_periods + 1);
+    search(-7.1e-3, -1, 2);
+    search(12.4e-3, -1, 3 * bit_periods + zero_periods);
+    search(12.4e-3, -1, 6 * bit_periods + 1);
+
+    // Load while idle, then a search from the centre code
+    load_code(1.7e-3, 6'b010110);
+    load_code(-2.9e-3, 6'b101001);
+    search(-5.2e-3);
+
+    // Reset in mid-search
+    offset = 9.9e-3 - vos;
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (2 * bit_periods + 1) @(negedge clk);
+    #(PERIOD / 8);
+    rst_n = 1'b0;
+    #1;
+    check(at_reset_state(), $sformatf("reset in mid-search: trim %b zero %b code %b done %b", trim, zero, code, done));
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (search_periods) @(posedge clk);
+    #1;
+    check(at_reset_state(), $sformatf("idle after a mid-search reset: trim %b zero %b code %b done %b", trim, zero, code, done));
+
+    // The search runs again after the reset
+    search(9.9e-3);
+
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failed);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
