@@ -24,4 +24,5 @@ let drop = gain - gain_1mhz_db + 3
 meas ac f3db when drop=0 fall=1 from=1e6
 let f3db_mhz = f3db/1e6
 echo "f3db_mhz = $&f3db_mhz"
+wrdata ac_gain.txt gain
 .endc

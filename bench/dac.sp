@@ -39,4 +39,5 @@ echo "range_neg_mv = $&range_neg_mv"
 echo "min_step_lsb = $&min_step_lsb"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "lsb_mv = $&mean_step"
+wrdata dac_offset.txt offset
 .endc

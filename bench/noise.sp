@@ -14,4 +14,9 @@ noise v(out) vemf dec 1 10meg 10meg
 setplot noise1
 let en_10mhz_nv = inoise_spectrum * 1e9
 echo "en_10mhz_nv = $&en_10mhz_nv"
+
+* spectrum for the datasheet
+noise v(out) vemf dec 10 100k 100meg
+setplot noise2
+wrdata noise_spectrum.txt inoise_spectrum
 .endc

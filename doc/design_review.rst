@@ -51,7 +51,10 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
      - Low
      - A budget of 60 s of CPU for each.
      - One whole run at ss_hot (sample 1) took 20.6 s of CPU and one drift run 18.9 s (17.1 s search, 1.8 s
-       hold), each on one thread, timed with ``/usr/bin/time`` on the decks of the signoff run.
+       hold), each on one thread, timed with ``/usr/bin/time`` on the decks of the signoff run. With sw_opamp and
+       sw_trimdac extracted, one whole run at ss_hot (sample 1) took 111 s of CPU, timed the same way while the
+       machine was loaded about 9 on 8 cores. That is over the 60 s budget, and the extracted DAC's 140 dummy
+       devices and the wiring capacitors are the likely cause. It has not been reduced yet.
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low

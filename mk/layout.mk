@@ -14,3 +14,10 @@ gds: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/gds/$(cell
 .PHONY: layout-png
 layout-png: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 	for cell in $(DRAWN); do $(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png; done
+
+# datasheet plots from the ac, noise and dac benches at every corner
+.PHONY: plots
+plots: build/trim_search.vvp gds
+	for bench in ac noise; do $(SIGNOFF) sim signoff/spelt_whip.toml $$bench; done
+	$(SIGNOFF) sim signoff/spelt_whip.toml dac --samples 0
+	$(PYTHON) scripts/plots.py
