@@ -85,3 +85,26 @@ KLayout's output variable
 -------------------------
 KLayout passes ``-rd output=...`` as a global named output. A module variable of that name replaced it, and
 ``Layout.write`` could not tell the format. No script variable is named output now.
+
+Model offset stuck at zero in Icarus
+------------------------------------
+In Icarus an ``always @*`` block on real signals did not run at time zero, so the model's offset stayed at zero
+until an input changed. Fix: continuous assignments for the offset and the mode.
+
+Follower time constant measured with a step on inp
+--------------------------------------------------
+A step on inp passes straight through the follower, scaled by (Cf + Ca + Cp)/Cf, and only then relaxes through
+the reset resistor and Cf. Timing that step gave 0.43 ns. Fix: the model bench times the decay of Cf's charge
+after a decide phase instead, which gives 35 to 96 ns over the corners.
+
+Values lost between operating points
+------------------------------------
+A value made with ``let`` belongs to the plot of its analysis, and the next ``op`` opens a new plot. The shift,
+residual and model decks carry such values in ``set`` variables.
+
+Unannotated clock-tree load in the flow's timing
+------------------------------------------------
+The first timing run of the routed trim logic reported one driver without parasitics, the dummy load that the
+clock-tree step adds, whose output has no net. Fix: flow/run.py excuses only drivers with no net and fails on any
+connected driver without parasitics. ORFS's make rules track the RTL and the SDC but not config.mk, so the
+script also removes build/flow before every run to avoid reusing old results.

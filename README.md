@@ -66,27 +66,36 @@ The notes in doc/ keep each design failure, and doc/design_review.rst the findin
 
 ## Blocks
 
-| Block | File | Content |
-|---|---|---|
-| sw_opamp | spice/sw_opamp.spice | LVT NMOS pair, folded cascode, Miller-compensated class-A second stage |
-| sw_bias | spice/sw_bias.spice | Beta multiplier on res_high_po with start-up and cascode biases |
-| sw_dcfb | spice/sw_dcfb.spice | Cf, Rf and the trim gates, vref reservoir |
-| sw_trimdac | spice/sw_trimdac.spice | 6-bit offset-binary current steering into the folding nodes |
-| sw_latch | spice/sw_latch.spice | StrongARM comparator with NAND SR latch |
-| trim_search | rtl/trim_search.sv | Binary search with a settle count per bit, code register, load |
+| Block | File | Content | View in sign-off |
+|---|---|---|---|
+| sw_opamp | spice/sw_opamp.spice, layout/sw_opamp.py | LVT NMOS pair, folded cascode, Miller-compensated class-A second stage | extracted (C only) |
+| sw_bias | spice/sw_bias.spice | Beta multiplier on res_high_po with start-up and cascode biases | schematic |
+| sw_dcfb | spice/sw_dcfb.spice | Cf, Rf and the trim gates, vref reservoir | schematic |
+| sw_trimdac | spice/sw_trimdac.spice, layout/sw_trimdac.py | 6-bit offset-binary current steering into the folding nodes | extracted (C only) |
+| sw_latch | spice/sw_latch.spice | StrongARM comparator with NAND SR latch | schematic |
+| trim_search | rtl/trim_search.sv, flow/ | Binary search with a settle count per bit, code register, load | Icarus, stock OpenROAD flow on sky130hd |
+| model | model/spelt_whip_model.sv | Real-number model: gain, one pole, saturation, offset against code | Icarus |
+
+The configurations are signoff/spelt_whip.toml (every locked row, kind models), signoff/sw_opamp.toml and
+signoff/sw_trimdac.toml (DRC, LVS and one row on each drawn block). The documents are in doc/: the datasheet,
+the production trim procedure, the layouts, the design review, the crossings of the ranges, the margins, the
+gain window and the design failures met on the way.
 
 ## Tools
 
-The project needs ngspice, Icarus Verilog, the SKY130 PDK under `PDK_ROOT` and the sign-off command `signoff`.
-`signoff` judges every figure against the specification's limits. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Icarus Verilog, KLayout, Magic, Netgen, the SKY130 PDK under `PDK_ROOT`, the stock
+OpenROAD flow under `FLOW_HOME` and the sign-off command `signoff`. `signoff` judges every figure against the
+specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in signoff/pending.
 
 ## Use
 
-    make sim     # the whole bench at typical: ramp, start-up, trim search, 1 MHz tone
-    make test    # builds the logic and the layouts, runs the logic testbench and the pytest tests,
-                 # then signoff run on each configuration in signoff/
-    make gds     # the layouts of sw_opamp and sw_trimdac, into build/gds/
+    make sim        # the whole bench at typical: ramp, start-up, trim search, 1 MHz tone
+    make test       # builds the logic and the layouts, runs the logic testbench and the pytest tests,
+                    # then signoff run on each configuration in signoff/
+    make gds        # the layouts of sw_opamp and sw_trimdac, into build/gds/
     make crossings  # the block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
+    make plots      # the datasheet's plots (needs matplotlib)
+    make layout-png # the pictures of the layouts in doc/
 
 `.ci/run` installs what the project uses and calls `make test`, then prints signoff/pending.
