@@ -21,3 +21,8 @@ plots: build/trim_search.vvp gds
 	for bench in ac noise; do $(SIGNOFF) sim signoff/spelt_whip.toml $$bench; done
 	$(SIGNOFF) sim signoff/spelt_whip.toml dac --samples 0
 	$(PYTHON) scripts/plots.py
+
+# long records on the model, with the parameters of the last model bench run (doc/records.rst)
+.PHONY: records
+records:
+	$(PYTHON) scripts/records.py | tee build/records.txt
