@@ -83,19 +83,34 @@ def run(folder, name, text):
     return log
 
 
-def main():
+def command_setup():
+    """(header, netlist, folder) that signoff gives a command bench, with the logic's image linked into the folder;
+    None, after saying why, outside signoff."""
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as missing:
         print(f"error: {missing} is not set; signoff runs this as a command bench")
-        return 2
+        return None
     folder = Path(folder)
     image = folder / "trim_search.vvp"
     image.unlink(missing_ok=True)
     image.symlink_to(ROOT / "build/trim_search.vvp")
+    return header, netlist, folder
+
+
+def logic_body():
+    """The trim logic's subcircuit, with its Icarus image taken from the run folder."""
+    return (ROOT / "bench/trim_logic.inc").read_text().replace("$ROOT/build/trim_search.vvp", "./trim_search.vvp")
+
+
+def main():
+    setup = command_setup()
+    if setup is None:
+        return 2
+    header, netlist, folder = setup
     try:
-        search_body = (ROOT / "bench/drift_search.inc").read_text().replace("$ROOT/build/trim_search.vvp", "./trim_search.vvp")
-        logic = (ROOT / "bench/trim_logic.inc").read_text().replace("$ROOT/build/trim_search.vvp", "./trim_search.vvp")
+        search_body = (ROOT / "bench/drift_search.inc").read_text()
+        logic = logic_body()
         log = run(folder, "search", deck("drift search", header, netlist, logic + "\n" + search_body))
         check_temperatures(log, [SEARCH_POINT[0]], "the search")
         found = values(log)

@@ -5,11 +5,10 @@ bench offset in series with inp that puts the boundary just above and just below
 residual as a share of its budget (half an LSB plus the other budgeted errors).
 """
 
-import os
 import sys
 from pathlib import Path
 
-from measure.drift import DriftError, deck, run, values
+from measure.drift import DriftError, command_setup, deck, logic_body, run, values
 
 ROOT = Path(__file__).resolve().parent.parent
 # How far past the boundary each search starts, and the budgeted errors besides the half-LSB residual
@@ -37,15 +36,10 @@ def budget_share(residuals_mv, lsb_mv):
 
 
 def main():
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"error: {missing} is not set; signoff runs this as a command bench")
+    setup = command_setup()
+    if setup is None:
         return 2
-    folder = Path(folder)
-    image = folder / "trim_search.vvp"
-    image.unlink(missing_ok=True)
-    image.symlink_to(ROOT / "build/trim_search.vvp")
+    header, netlist, folder = setup
     blocks = (ROOT / "bench/residual_blocks.inc").read_text()
     try:
         steps = values(run(folder, "steps", deck("residual steps", header, netlist,
@@ -56,8 +50,7 @@ def main():
         if not steps["trim32_mv"] > steps["trim31_mv"]:
             raise DriftError(f"code 32 does not raise the trim-mode offset above code 31's "
                              f"({steps['trim32_mv']} against {steps['trim31_mv']} mV)")
-        logic = (ROOT / "bench/trim_logic.inc").read_text().replace("$ROOT/build/trim_search.vvp", "./trim_search.vvp")
-        search = logic + "\n" + blocks + (ROOT / "bench/residual_search.inc").read_text()
+        search = logic_body() + "\n" + blocks + (ROOT / "bench/residual_search.inc").read_text()
         residuals = {}
         for end, offset_mv in bench_offsets(steps["trim32_mv"]).items():
             found = values(run(folder, f"search_{end}", deck(f"residual search, boundary {end} zero", header, netlist,

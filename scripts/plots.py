@@ -8,32 +8,19 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.tones import BadRecord, read_record  # noqa: E402
+
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 RUNS = Path("build/signoff")
-
-
-class PlotError(Exception):
-    """A record is missing or garbled."""
 
 
 def record(bench, corner, name):
     """(x, y) columns of a wrdata file of one vector from the bench's run at the corner."""
     path = RUNS / f"spelt_whip.sim.{bench}" / "spec" / bench / corner / name
     if not path.is_file():
-        raise PlotError(f"{path}: no such record; run signoff sim signoff/spelt_whip.toml {bench} first")
-    x, y = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            x.append(float(words[0]))
-            y.append(float(words[1]))
-        except (IndexError, ValueError):
-            raise PlotError(f"{path}:{number}: not an 'x y' line") from None
-    if len(x) < 2:
-        raise PlotError(f"{path}: fewer than two points")
-    return x, y
+        raise BadRecord(f"{path}: no such record; run signoff sim signoff/spelt_whip.toml {bench} first")
+    return read_record(path)
 
 
 def figure(title, xlabel, ylabel, curves, path, log_x=False, limits=None):
@@ -59,7 +46,7 @@ def main():
         gain = {corner: record("ac", corner, "ac_gain.txt") for corner in CORNERS}
         noise = {corner: record("noise", corner, "noise_spectrum.txt") for corner in CORNERS}
         offset = {corner: record("dac", corner, "dac_offset.txt") for corner in CORNERS}
-    except PlotError as error:
+    except BadRecord as error:
         print(f"error: {error}")
         return 1
     noise = {corner: (x, [value * 1e9 for value in y]) for corner, (x, y) in noise.items()}
