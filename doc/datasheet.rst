@@ -103,7 +103,240 @@ Modes
 Results
 -------
 
-RESULTS
+Every row of the specification and the project's own rows, with the worst figure over the corners and samples
+that the row names. The figures are from ``signoff run signoff/spelt_whip.toml`` run by ``.ci/run`` on a clean
+clone on 2026-12-22. "Extracted op-amp and DAC" means that sw_opamp and sw_trimdac were simulated from their
+extracted layouts (capacitance only) and sw_bias, sw_dcfb and sw_latch from their schematics. Two rows are not
+met: the gain at 1 MHz reaches 7.04 dB at ff_cold against 7.0 dB, because the MIM capacitor's corners span
+2.03 dB against the 2.0 dB window (doc/gain_window.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Netlist
+     - Status
+   * - function_gain_typical
+     - at least 5, at most 7
+     - 5.993
+     - dB
+     - tt
+     - extracted op-amp and DAC
+     - met
+   * - function_gain_corners
+     - at least 5, at most 7
+     - 7.035
+     - dB
+     - ff_cold
+     - extracted op-amp and DAC
+     - missed, pending
+   * - function_offset_typical
+     - at most 0.8
+     - 0.0015
+     - mV
+     - tt
+     - extracted op-amp and DAC
+     - met
+   * - function_offset_corners
+     - at most 0.8
+     - 0.1029
+     - mV
+     - ss_cold
+     - extracted op-amp and DAC
+     - met
+   * - offset_trimmed
+     - at most 0.8
+     - 0.3124
+     - mV
+     - ss_hot sample 17
+     - extracted op-amp and DAC
+     - met
+   * - trim_search
+     - at least 1
+     - 1
+     - pass
+     - tt sample 1
+     - extracted op-amp and DAC
+     - met
+   * - offset_drift
+     - at most 2
+     - 0.777
+     - mV
+     - ss_hot sample 1
+     - extracted op-amp and DAC
+     - met
+   * - trim_range_pos
+     - at least 12
+     - 13.26
+     - mV
+     - ss_cold
+     - extracted op-amp and DAC
+     - met
+   * - trim_range_neg
+     - at least 12
+     - 13.46
+     - mV
+     - ss_cold
+     - extracted op-amp and DAC
+     - met
+   * - dac_monotonic
+     - at least 0
+     - 0.6339
+     - LSB
+     - tt sample 11
+     - extracted op-amp and DAC
+     - met
+   * - offset_untrimmed_sigma
+     - at most 3
+     - 0.8268
+     - mV
+     - tt, sigma of 20 samples
+     - extracted op-amp and DAC
+     - met (stretch)
+   * - gain_1mhz
+     - at least 5, at most 7
+     - 7.042
+     - dB
+     - ff_cold
+     - extracted op-amp and DAC
+     - missed, pending
+   * - flatness
+     - at most 1
+     - 0.4741
+     - dB
+     - ff_cold
+     - extracted op-amp and DAC
+     - met
+   * - rolloff_30mhz
+     - at least -3
+     - -1.359
+     - dB
+     - ss_hot
+     - extracted op-amp and DAC
+     - met
+   * - bandwidth
+     - at least 45
+     - 52
+     - MHz
+     - ss_hot
+     - extracted op-amp and DAC
+     - met (stretch)
+   * - phase_margin
+     - at least 55
+     - 78.73
+     - deg
+     - ff_cold
+     - extracted op-amp and DAC
+     - met
+   * - startup
+     - at most 5
+     - 1.289
+     - us
+     - ss_cold
+     - extracted op-amp and DAC
+     - met
+   * - noise_10mhz
+     - at most 10
+     - 7.372
+     - nV/rtHz
+     - ss_hot
+     - extracted op-amp and DAC
+     - met
+   * - im3
+     - at most -50
+     - -72.83
+     - dBc
+     - ss_cold
+     - extracted op-amp and DAC
+     - met
+   * - power
+     - at most 9.5
+     - 6.723
+     - mW
+     - tt
+     - extracted op-amp and DAC
+     - met
+   * - model_gain_10mhz
+     - at most 0.5
+     - 0.0352
+     - dB
+     - ss_cold
+     - model against transistors
+     - met
+   * - logic_bench
+     - at most 0
+     - 0
+     - count
+     - tt
+     - model and logic in Icarus
+     - met
+   * - logic_reset
+     - at most 0
+     - 0
+     - count
+     - tt
+     - logic in Icarus
+     - met
+   * - flow_violations
+     - at most 0
+     - 0
+     - count
+     - tt
+     - routed logic (OpenROAD)
+     - met
+   * - flow_setup_slack
+     - at least 0
+     - 5.511
+     - ns
+     - tt
+     - routed logic (OpenSTA)
+     - met
+   * - flow_hold_slack
+     - at least 0
+     - 0.1285
+     - ns
+     - tt
+     - routed logic (OpenSTA)
+     - met
+   * - trim_decide (own)
+     - at most 1.5
+     - 0.5077
+     - us
+     - ss_cold
+     - extracted op-amp and DAC
+     - met
+   * - latch_decisions (own)
+     - at most 0
+     - 0
+     - count
+     - tt
+     - extracted op-amp and DAC
+     - met
+   * - trim_shift (own)
+     - at least 0.4, at most 0.6
+     - 0.507
+     - LSB
+     - ss_hot
+     - extracted op-amp and DAC
+     - met
+   * - follower_phase_margin (own)
+     - at least 55
+     - 78.73
+     - deg
+     - ff_cold
+     - extracted op-amp and DAC
+     - met
+   * - trim_residual (own)
+     - at most 1
+     - 0.6554
+     - share
+     - ss_hot
+     - extracted op-amp and DAC
+     - met
 
 Plots
 -----

@@ -27,42 +27,49 @@ output drives a current-switching mixer DC-coupled, so the input offset is trimm
 
 ## Results
 
-Every figure below is a schematic figure, from `signoff run signoff/spelt_whip.toml` at tt, ss_hot, ss_cold and
-ff_cold, with 20 fixed-seed mismatch samples where a row asks for them (run of 2026-12-22, first cut). Nothing is
-drawn or extracted yet. Rows that are missed or not measured are listed in signoff/pending with their reasons.
+Figures from `signoff run signoff/spelt_whip.toml` run by `.ci/run` on a clean clone on 2026-12-22, at tt, ss_hot,
+ss_cold and ff_cold, with 20 fixed-seed mismatch samples where a row asks for them. sw_opamp and sw_trimdac are
+simulated from their extracted layouts (capacitance only), and sw_bias, sw_dcfb and sw_latch from their
+schematics with estimated wire loads, so every transistor figure below is of that mixed netlist. The model,
+logic and flow rows come from Icarus and the stock OpenROAD flow. Rows marked own are the project's own. The
+two drawn blocks also pass DRC, LVS and a row of their own (doc/layout.rst).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| function_gain_typical | 5 to 7 | 5.99 | dB | tt | met |
-| function_gain_corners | 5 to 7 | 7.03 | dB | ff_cold | missed |
-| function_offset_typical | at most 0.8 | 0.0005 | mV | tt | met |
-| function_offset_corners | at most 0.8 | 0.051 | mV | ss_cold | met |
-| offset_trimmed | at most 0.8 | 0.50 | mV | ss_hot sample 17 | met |
-| trim_search | at least 1 | 1 | pass | every sample | met |
-| offset_drift | at most 2 | 0.80 | mV | ff_cold sample 7 | met |
-| trim_range_pos | at least 12 | 13.5 | mV | ss_cold | met |
-| trim_range_neg | at least 12 | 13.7 | mV | ss_cold | met |
-| dac_monotonic | at least 0 | 0.66 | LSB | tt sample 18 | met |
-| offset_untrimmed_sigma | at most 3 | 1.02 | mV | tt, 20 samples | met (stretch) |
-| gain_1mhz | 5 to 7 | 7.04 | dB | ff_cold | missed |
-| flatness | at most 1 | 0.47 | dB | ff_cold | met |
-| rolloff_30mhz | at least -3 | -1.23 | dB | ss_hot | met |
-| bandwidth | at least 45 | 55.4 | MHz | ss_hot | met (stretch) |
-| phase_margin | at least 55 | 79.9 | deg | ff_cold | met |
-| startup | at most 5 | 1.26 | us | ss_cold | met |
-| noise_10mhz | at most 10 | 7.16 | nV/rtHz | ss_hot | met |
-| im3 | at most -50 | -73.8 | dBc | ss_cold | met |
-| power | at most 9.5 | 6.70 | mW | tt | met |
-| model_gain_10mhz | at most 0.5 | | dB | | not built |
-| logic_bench, logic_reset | 0 | | count | | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0 | | | | not built |
-| trim_decide (own) | at most 1.5 | 2.42 | us | ss_cold | missed |
-| latch_decisions (own) | 0 | 0 | count | every corner | met |
-| trim_shift (own) | 0.4 to 0.6 | 0.476 | LSB | ss_cold | met |
-| follower_phase_margin (own) | at least 55 | 79.9 | deg | ff_cold | met |
+| function_gain_typical | at least 5, at most 7 | 5.993 | dB | tt | met |
+| function_gain_corners | at least 5, at most 7 | 7.035 | dB | ff_cold | missed, pending |
+| function_offset_typical | at most 0.8 | 0.0015 | mV | tt | met |
+| function_offset_corners | at most 0.8 | 0.1029 | mV | ss_cold | met |
+| offset_trimmed | at most 0.8 | 0.3124 | mV | ss_hot sample 17 | met |
+| trim_search | at least 1 | 1 | pass | tt sample 1 | met |
+| offset_drift | at most 2 | 0.777 | mV | ss_hot sample 1 | met |
+| trim_range_pos | at least 12 | 13.26 | mV | ss_cold | met |
+| trim_range_neg | at least 12 | 13.46 | mV | ss_cold | met |
+| dac_monotonic | at least 0 | 0.6339 | LSB | tt sample 11 | met |
+| offset_untrimmed_sigma | at most 3 | 0.8268 | mV | tt, sigma of 20 samples | met (stretch) |
+| gain_1mhz | at least 5, at most 7 | 7.042 | dB | ff_cold | missed, pending |
+| flatness | at most 1 | 0.4741 | dB | ff_cold | met |
+| rolloff_30mhz | at least -3 | -1.359 | dB | ss_hot | met |
+| bandwidth | at least 45 | 52 | MHz | ss_hot | met (stretch) |
+| phase_margin | at least 55 | 78.73 | deg | ff_cold | met |
+| startup | at most 5 | 1.289 | us | ss_cold | met |
+| noise_10mhz | at most 10 | 7.372 | nV/rtHz | ss_hot | met |
+| im3 | at most -50 | -72.83 | dBc | ss_cold | met |
+| power | at most 9.5 | 6.723 | mW | tt | met |
+| model_gain_10mhz | at most 0.5 | 0.0352 | dB | ss_cold | met |
+| logic_bench | at most 0 | 0 | count | tt | met |
+| logic_reset | at most 0 | 0 | count | tt | met |
+| flow_violations | at most 0 | 0 | count | tt | met |
+| flow_setup_slack | at least 0 | 5.511 | ns | tt | met |
+| flow_hold_slack | at least 0 | 0.1285 | ns | tt | met |
+| trim_decide (own) | at most 1.5 | 0.5077 | us | ss_cold | met |
+| latch_decisions (own) | at most 0 | 0 | count | tt | met |
+| trim_shift (own) | at least 0.4, at most 0.6 | 0.507 | LSB | ss_hot | met |
+| follower_phase_margin (own) | at least 55 | 78.73 | deg | ff_cold | met |
+| trim_residual (own) | at most 1 | 0.6554 | share | ss_hot | met |
 
-The gain rows miss at ff_cold because cap_mim_m3_1 spreads 2.03 dB over its corners against the 2.0 dB window.
-The notes in doc/ keep each design failure, and doc/design_review.rst the findings of the plan's review.
+The gain rows miss at ff_cold because cap_mim_m3_1 spreads 2.03 dB over its corners against the 2.0 dB window
+(doc/gain_window.rst). Both stay in signoff/pending. The worst margins corner by corner are in doc/margins.rst.
 
 ## Blocks
 
