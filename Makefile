@@ -14,7 +14,7 @@ include mk/crossings.mk
 all: build/trim_search.vvp gds
 
 # whole bench at typical, for a quick look
-sim: build/trim_search.vvp
+sim: build/trim_search.vvp gds
 	$(SIGNOFF) sim signoff/spelt_whip.toml whole --corner tt
 
 # everything from source, the project's own tests, then sign-off on each configuration

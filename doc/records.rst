@@ -4,7 +4,7 @@ Long records on the model
 ``make records`` (scripts/records.py) runs the real-number model at each corner with the parameters that the
 model bench wrote in its run folders, so the records follow the transistors of the last sign-off run. It
 records the normal-mode output against all 64 codes, 2 us a code, and a 100 us window of two 50 mV EMF tones at
-9.9 and 10.1 MHz. Records this long would take hours on the transistors.
+9.9 and 10.1 MHz. Records of this length are kept out of CI.
 
 The figures below are from the model bench folders of ``signoff run signoff/spelt_whip.toml`` in ``.ci/run``
 on 2026-12-22 (sw_opamp and sw_trimdac extracted).
