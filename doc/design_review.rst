@@ -52,9 +52,10 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
      - A budget of 60 s of CPU for each.
      - One whole run at ss_hot (sample 1) took 20.6 s of CPU and one drift run 18.9 s (17.1 s search, 1.8 s
        hold), each on one thread, timed with ``/usr/bin/time`` on the decks of the signoff run. With sw_opamp and
-       sw_trimdac extracted, one whole run at ss_hot (sample 1) took 111 s of CPU, timed the same way while the
-       machine was loaded about 9 on 8 cores. That is over the 60 s budget, and the extracted DAC's 140 dummy
-       devices and the wiring capacitors are the likely cause. It has not been reduced yet.
+       sw_trimdac extracted (the decks of the clean-clone CI run), the same whole run took 81 s of CPU and the
+       drift run 75 s (68 s search, 7 s hold), both over the 60 s budget. The whole signoff run of
+       spelt_whip.toml then took 39 minutes on 8 cores. The extracted DAC's 140 dummy devices and the wiring
+       capacitors are the likely cause, and the run time has not been reduced yet.
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low
