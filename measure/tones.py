@@ -95,8 +95,28 @@ def gain_db(output, source, frequency, start, stop):
     return 20 * math.log10(max(tone(*output, frequency, start, stop), 1e-30) / drive)
 
 
+def mean(samples):
+    return sum(samples) / len(samples)
+
+
+def lowband(times, values, frequency, quiet_start, quiet_stop, start, stop, count=4096):
+    """Shift of the mean from the quiet window to the tone window, in the record's unit, and HD2, HD3 in dBc."""
+    quiet = mean(resample(times, values, quiet_start, quiet_stop, count))
+    cycles = frequency * (stop - start)
+    if abs(cycles - round(cycles)) > 1e-6 * max(1, cycles) or round(cycles) < 1:
+        raise BadRecord(f"{frequency:g} Hz makes {cycles:g} cycles in the window, not a whole number")
+    samples = resample(times, values, start, stop, count)
+    fundamental = amplitude(samples, round(cycles))
+    if fundamental <= 0:
+        raise BadRecord("the tone is absent")
+    harmonics = [20 * math.log10(max(amplitude(samples, order * round(cycles)), 1e-30) / fundamental)
+                 for order in (2, 3)]
+    return mean(samples) - quiet, harmonics[0], harmonics[1]
+
+
 def main(argv):
-    """im3 RECORD LOW HIGH START STOP, tone RECORD FREQUENCY START STOP NAME, or
+    """im3 RECORD LOW HIGH START STOP, tone RECORD FREQUENCY START STOP NAME,
+    lowband RECORD FREQUENCY QUIET_START QUIET_STOP START STOP, or
     gain OUTPUT SOURCE FREQUENCY START STOP NAME: prints 'name = value'."""
     try:
         kind, path, *numbers = argv
@@ -106,6 +126,13 @@ def main(argv):
         elif kind == "im3":
             low, high, start, stop = map(float, numbers)
             print(f"im3_dbc = {im3_dbc(*read_record(path), low, high, start, stop):.4f}")
+        elif kind == "lowband":
+            frequency, quiet_start, quiet_stop, start, stop = map(float, numbers)
+            shift, hd2, hd3 = lowband(*read_record(path), frequency, quiet_start, quiet_stop, start, stop)
+            print(f"shift_mv = {abs(shift) * 1e3:.4f}")
+            print(f"shift_signed_mv = {shift * 1e3:.4f}")
+            print(f"hd2_dbc = {hd2:.4f}")
+            print(f"hd3_dbc = {hd3:.4f}")
         elif kind == "tone":
             frequency, start, stop = map(float, numbers[:3])
             print(f"{numbers[3]} = {tone(*read_record(path), frequency, start, stop):.6e}")
@@ -116,6 +143,7 @@ def main(argv):
         return 1
     except (ValueError, IndexError):
         print("error: usage: im3 RECORD LOW HIGH START STOP | tone RECORD FREQUENCY START STOP NAME"
+              " | lowband RECORD FREQUENCY QUIET_START QUIET_STOP START STOP"
               " | gain OUTPUT SOURCE FREQUENCY START STOP NAME")
         return 2
     return 0

@@ -1,7 +1,7 @@
 # Layouts of the drawn blocks, from their klayout.db scripts
 
 KLAYOUT ?= klayout
-DRAWN := sw_opamp sw_trimdac
+DRAWN := sw_opamp sw_trimdac sw_dcfb sw_latch sw_bias
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
@@ -13,7 +13,7 @@ gds: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/gds/$(cell
 # pictures of the layouts for doc/, made by scripts/layout_png.py and committed
 .PHONY: layout-png
 layout-png: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
-	for cell in $(DRAWN); do $(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png; done
+	for cell in $(DRAWN); do test -f layout/$$cell.py || continue; $(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png; done
 
 # datasheet plots from the ac, noise and dac benches at every corner
 .PHONY: plots

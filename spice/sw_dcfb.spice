@@ -8,15 +8,16 @@ xcf out inn sky130_fd_pr__cap_mim_m3_1 w=44.65 l=44.65
 
 * DC feedback, about 1 Mohm, 40 kHz corner with Cf
 * Four 250 um strips at 0.35 um, folded in layout.
-xrf1 inn rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrf1 out rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf4 rf3 rfgate vss sky130_fd_pr__res_high_po w=0.35 l=250
 
 * Rf gate, open in trim mode
-* Minimum size: it is in series with a megohm, and its leakage lands on out, not inn.
-xnrf rfgate trim_b out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xprf rfgate trim out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* At the inn end both terminals sit at vref, so the gate's resistance does not follow the output swing.
+* At the out end it rectified long-wave tones at ss_cold. LVT on both sides for drive at mid-rail.
+xnrf rfgate trim_b inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprf rfgate trim inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * inn to vref, closed while deciding
 * Both devices are LVT because their gates see only 0.81 V of drive at mid-rail on 1.62 V. The pair is

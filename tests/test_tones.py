@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.tones import BadRecord, im3_dbc, main, read_record, tone  # noqa: E402
+from measure.tones import BadRecord, im3_dbc, lowband, main, read_record, tone  # noqa: E402
 
 LOW, HIGH = 9.9e6, 10.1e6
 START, STOP = 2e-6, 12e-6
@@ -161,3 +161,52 @@ def test_above_nyquist_fails():
 def test_usage_error(arguments, capsys):
     assert main(arguments) == 2
     assert capsys.readouterr().out.startswith("error: usage:")
+
+
+# lowband
+
+def lowband_record(shift, second, third, stop=80e-6, step=5e-9):
+    """A quiet output at 2 mV, then from 10 us a 150 kHz tone of 0.1 V with its harmonics and a mean moved by shift."""
+    times = [k * step for k in range(int(stop / step) + 1)]
+    values = []
+    for time in times:
+        value = 2e-3
+        if time >= 10e-6:
+            phase = 2 * math.pi * 150e3 * time
+            value += shift + 0.1 * math.sin(phase) + second * math.sin(2 * phase + 0.4) + third * math.sin(3 * phase + 1.0)
+        values.append(value)
+    return times, values
+
+
+@pytest.mark.parametrize("shift", [-0.3e-3, 0.5e-3])
+def test_lowband_shift_sign_and_harmonics(shift):
+    times, values = lowband_record(shift, 1e-4, 1e-5)
+    moved, hd2, hd3 = lowband(times, values, 150e3, 3.3333e-6, 10e-6, 50e-6, 50e-6 + 4 / 150e3)
+    assert moved == pytest.approx(shift, abs=2e-6)
+    assert hd2 == pytest.approx(-60, abs=0.1)
+    assert hd3 == pytest.approx(-80, abs=0.2)
+
+
+def test_lowband_harmonics_in_both_orders():
+    times, values = lowband_record(0, 1e-5, 1e-4)
+    _, hd2, hd3 = lowband(times, values, 150e3, 3.3333e-6, 10e-6, 50e-6, 50e-6 + 4 / 150e3)
+    assert hd2 == pytest.approx(-80, abs=0.2)
+    assert hd3 == pytest.approx(-60, abs=0.1)
+
+
+def test_lowband_rejects_a_window_of_broken_cycles():
+    times, values = lowband_record(0, 0, 0)
+    with pytest.raises(BadRecord):
+        lowband(times, values, 150e3, 3.3333e-6, 10e-6, 50e-6, 75e-6)
+
+
+def test_lowband_rejects_a_window_past_the_record():
+    times, values = lowband_record(0, 0, 0, stop=60e-6)
+    with pytest.raises(BadRecord):
+        lowband(times, values, 150e3, 3.3333e-6, 10e-6, 50e-6, 50e-6 + 4 / 150e3)
+
+
+def test_lowband_main_fails_on_a_garbled_record(tmp_path, capsys):
+    path = record(tmp_path, "0 0\n1e-6 nonsense\n")
+    assert main(["lowband", str(path), "150e3", "0", "1e-6", "1e-6", "2e-6"]) == 1
+    assert capsys.readouterr().out.startswith("error:")
