@@ -7,8 +7,15 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r $< -rd output=$@
 
-.PHONY: gds
+.PHONY: gds merged
 gds: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/gds/$(cell).gds))
+
+# Magic's extraction with the parallel fingers merged, for the whole-circuit benches
+build/merged/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+merged: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/merged/$(cell).spice))
 
 # pictures of the layouts for doc/, made by scripts/layout_png.py and committed
 .PHONY: layout-png
@@ -17,7 +24,7 @@ layout-png: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
 # datasheet plots from the ac, noise and dac benches at every corner
 .PHONY: plots
-plots: build/trim_search.vvp gds
+plots: build/trim_search.vvp merged
 	for bench in ac noise; do $(SIGNOFF) sim signoff/spelt_whip.toml $$bench; done
 	$(SIGNOFF) sim signoff/spelt_whip.toml dac --samples 0
 	$(PYTHON) scripts/plots.py

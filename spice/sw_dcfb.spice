@@ -3,8 +3,10 @@
 .subckt sw_dcfb vdd vss out inn vref trim zero
 
 * signal feedback, 4.02 pF with routing
-* One square keeps the gain on the MIM's own spread, and 44.65 um puts the centre at 4.02 pF with its wiring.
-xcf out inn sky130_fd_pr__cap_mim_m3_1 w=44.65 l=44.65
+* One square keeps the gain on the MIM's own spread. At 44.6 um the drawn block's 10 fF of out to inn wiring
+* leaves the low end of the gain window 0.02 dB inside at cap high.
+* The top plate is on inn, so the bottom plate's larger parasitic to substrate loads out.
+xcf inn out sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * DC feedback, about 1 Mohm, 40 kHz corner with Cf
 * Four 250 um strips at 0.35 um, folded in layout.
