@@ -1,4 +1,4 @@
-* drift, part 1: the search at 27 C and 1.8 V, then 25 us in normal mode
+* drift, part 1: the search at 27 C and 1.8 V, then 20 us in normal mode
 
 vdd vdd_src 0 pwl(0 0 1u {vdd})
 rdd vdd_src vdd 1
@@ -28,13 +28,13 @@ xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec sp
 
 .control
 save v(out) v(vref) v(done) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 60u 0 20n
+tran 2n 54u 0 20n
 meas tran done_at when v(done) = 0.9 rise = 1
 let high = v(vdd)[length(v(vdd)) - 1]
 let bits = (v(code5) gt high / 2) * 32 + (v(code4) gt high / 2) * 16 + (v(code3) gt high / 2) * 8 + (v(code2) gt high / 2) * 4 + (v(code1) gt high / 2) * 2 + (v(code0) gt high / 2)
 let code_found = bits[length(bits) - 1]
 let offset = v(out) - v(vref)
-meas tran offset_end avg offset from=59u to=60u
+meas tran offset_end avg offset from=53u to=54u
 let offset_search_mv = offset_end * 1e3
 echo "code_found = $&code_found"
 echo "offset_search_mv = $&offset_search_mv"

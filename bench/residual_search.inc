@@ -1,4 +1,4 @@
-* residual, part 2: the search with the bench offset, then normal mode until 60 us
+* residual, part 2: the search with the bench offset, then normal mode until 54 us
 
 vdd vdd_src 0 pwl(0 0 1u {vdd})
 rdd vdd_src vdd 1
@@ -20,13 +20,13 @@ xlogic vdd 0 clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero code5 co
 
 .control
 save v(out) v(vref) v(done) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 60u 0 20n
+tran 2n 54u 0 20n
 let high = v(vdd)[length(v(vdd)) - 1]
 let bits = (v(code5) gt high / 2) * 32 + (v(code4) gt high / 2) * 16 + (v(code3) gt high / 2) * 8 + (v(code2) gt high / 2) * 4 + (v(code1) gt high / 2) * 2 + (v(code0) gt high / 2)
 let code_found = bits[length(bits) - 1]
 let done_found = v(done)[length(v(done)) - 1] gt high / 2
 let offset = v(out) - v(vref)
-meas tran offset_end avg offset from=59u to=60u
+meas tran offset_end avg offset from=53u to=54u
 let residual_mv = offset_end * 1e3
 echo "code_found = $&code_found"
 echo "done_found = $&done_found"

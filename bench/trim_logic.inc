@@ -5,8 +5,11 @@
 
 .subckt trim_logic vdd vss clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero c5 c4 c3 c2 c1 c0 done
 
+* dec arrives through a kit buffer, so the latch drives a real gate input
+xbuf_dec dec vss vss vdd vdd dec_in sky130_fd_sc_hd__buf_2
+
 * Inputs at half supply
-ainputs [clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec]
+ainputs [clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec_in]
 + [d_clk d_rst_n d_start d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec] trim_logic_in
 .model trim_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 

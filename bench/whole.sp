@@ -21,8 +21,8 @@ rci2 ci2 0 1k
 rci1 ci1 0 1k
 rci0 ci0 0 1k
 
-* whip: a 20 mV tone at 1 MHz from 95 us, behind 8 pF
-vemf emf 0 dc 0 sin(0 20m 1meg 95u)
+* whip: a 20 mV tone at 1 MHz from 65 us, behind 8 pF
+vemf emf 0 dc 0 sin(0 20m 1meg 65u)
 cwhip emf inn 8p
 
 * mixer input
@@ -35,7 +35,7 @@ xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec sp
 
 .control
 save v(out) v(vref) v(done) v(emf) v(trim) v(zero) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(dec) v(vdd)
-tran 2n 106u 0 20n
+tran 2n 76u 0 20n
 
 * search timing and code
 meas tran done_at when v(done) = 0.9 rise = 1
@@ -46,23 +46,24 @@ let done_us = done_at * 1e6
 echo "code_final = $&code_final"
 echo "done_us = $&done_us"
 
-* output offset 40 and 60 us after done, each averaged over 1 us
+* output offset 20 and 30 us after done, each averaged over 1 us
+* Cf's charge after the search decays with Rf Cf, at most 5.2 us, so 20 us leaves a few microvolts.
 let offset = v(out) - v(vref)
-let from40 = done_at + 39u
-let to40 = done_at + 40u
-let from60 = done_at + 59u
-let to60 = done_at + 60u
-meas tran offset40 avg offset from=$&from40 to=$&to40
-meas tran offset60 avg offset from=$&from60 to=$&to60
-let offset_40us_mv = abs(offset40) * 1e3
-let offset_60us_mv = abs(offset60) * 1e3
-let offset_signed_mv = offset60 * 1e3
-let offset_mv = offset_40us_mv
-if offset_60us_mv > offset_mv
-  let offset_mv = offset_60us_mv
+let from20 = done_at + 19u
+let to20 = done_at + 20u
+let from30 = done_at + 29u
+let to30 = done_at + 30u
+meas tran offset20 avg offset from=$&from20 to=$&to20
+meas tran offset30 avg offset from=$&from30 to=$&to30
+let offset_20us_mv = abs(offset20) * 1e3
+let offset_30us_mv = abs(offset30) * 1e3
+let offset_signed_mv = offset30 * 1e3
+let offset_mv = offset_20us_mv
+if offset_30us_mv > offset_mv
+  let offset_mv = offset_30us_mv
 end
-echo "offset_40us_mv = $&offset_40us_mv"
-echo "offset_60us_mv = $&offset_60us_mv"
+echo "offset_20us_mv = $&offset_20us_mv"
+echo "offset_30us_mv = $&offset_30us_mv"
 echo "offset_signed_mv = $&offset_signed_mv"
 echo "offset_mv = $&offset_mv"
 
