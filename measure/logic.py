@@ -5,11 +5,11 @@ Run by signoff as a command bench with SIGNOFF_DIR set. It prints failures and r
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from measure.drift import DriftError, values
+from measure.icarus import IcarusError, compile_and_run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = {
@@ -60,24 +60,10 @@ def figures(model_log, reset_log):
 
 def simulate(folder, name, sources):
     """Compile one bench from source into folder, run it and return its output."""
-    image = folder / f"{name}.vvp"
-    image.unlink(missing_ok=True)
-    # Icarus says "sorry" for a construct it skips and still exits 0, so that counts as a failed compile.
-    steps = [("compile", ["iverilog", "-g2012", "-s", name, "-o", str(image), *(str(ROOT / path) for path in sources)]),
-             ("run", ["vvp", "-n", str(image)])]
-    for step, command in steps:
-        log = folder / f"{name}.{step}.log"
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-        except FileNotFoundError:
-            raise LogicError(f"{command[0]} is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise LogicError(f"{name} did not {step} within {TIMEOUT_S} s") from None
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        if done.returncode != 0 or (step == "compile" and re.search(r"(?i)\bsorry\b", text)):
-            raise LogicError(f"{name} failed to {step} (exit {done.returncode}); see {log}")
-    return done.stdout
+    try:
+        return compile_and_run(folder, name, [ROOT / path for path in sources], top=name, timeout=TIMEOUT_S)
+    except IcarusError as error:
+        raise LogicError(str(error)) from None
 
 
 def main():

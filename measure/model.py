@@ -2,12 +2,11 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from measure.drift import DriftError, deck, run, values
+from measure.icarus import IcarusError, compile_and_run
 from measure.tones import BadRecord, gain_db, read_record, resample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,16 +150,10 @@ def simulate_model(folder, parameters):
     for name in ("model_top.sv", "model_top.vvp", "model_emf.txt", "model_out.txt"):
         (folder / name).unlink(missing_ok=True)
     (folder / "model_top.sv").write_text(model_top(parameters))
-    steps = (["iverilog", "-g2012", "-o", "model_top.vvp", str(MODEL), "model_top.sv"], ["vvp", "-n", "model_top.vvp"])
-    for step in steps:
-        try:
-            done = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=300)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise DriftError(f"{step[0]} did not run: {error}") from None
-        log = done.stdout + done.stderr
-        (folder / f"model_{step[0]}.log").write_text(log)
-        if done.returncode != 0 or re.search(r"(?i)\berror\b", log):
-            raise DriftError(f"{step[0]} failed on the model; see {folder / ('model_' + step[0] + '.log')}")
+    try:
+        compile_and_run(folder, "model_top", [MODEL, "model_top.sv"], fails=r"(?i)\berror\b")
+    except IcarusError as error:
+        raise DriftError(f"the model: {error}") from None
 
 
 def inverting(output, source, start, stop, count=4096):

@@ -5,11 +5,11 @@ record whose IM3 it prints, then a summary for doc/records.rst.
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.icarus import IcarusError, compile_and_run  # noqa: E402
 from measure.tones import BadRecord, im3_dbc, read_record  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,11 +81,10 @@ def run_corner(corner, runs=RUNS):
     lines = ",\n".join(f"    .{name}({value})" for name, value in overrides(corner, runs))
     (folder / "records_top.sv").write_text(TOP.format(overrides=lines, amplitude=TONE_V, low=LOW_HZ, high=HIGH_HZ,
                                                       samples=round((STOP_S + 1e-6) * 1e9)))
-    for step in (["iverilog", "-g2012", "-o", "records.vvp", str(ROOT / "model/spelt_whip_model.sv"), "records_top.sv"],
-                 ["vvp", "-n", "records.vvp"]):
-        done = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=600)
-        if done.returncode != 0:
-            raise RecordError(f"{corner}: {step[0]} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    try:
+        compile_and_run(folder, "records", [ROOT / "model/spelt_whip_model.sv", "records_top.sv"], timeout=600)
+    except IcarusError as error:
+        raise RecordError(f"{corner}: {error}") from None
     codes = [line.split() for line in (folder / "offset.txt").read_text().splitlines() if line.strip()]
     if len(codes) != 64:
         raise RecordError(f"{corner}: {len(codes)} codes recorded, not 64")
