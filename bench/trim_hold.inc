@@ -12,4 +12,5 @@ xbuf_c2 ci2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_2
 xbuf_c1 ci1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_2
 xbuf_c0 ci0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
 xbuf_done vdd vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+xbuf_dec dec vss vss vdd vdd dec_in sky130_fd_sc_hd__buf_2
 .ends trim_hold

@@ -5,9 +5,6 @@
 
 .subckt trim_logic vdd vss clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero c5 c4 c3 c2 c1 c0 done
 
-* dec arrives through a kit buffer, so the latch drives a real gate input
-xbuf_dec dec vss vss vdd vdd dec_in sky130_fd_sc_hd__buf_2
-
 * Inputs at half supply
 ainputs [clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec_in]
 + [d_clk d_rst_n d_start d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec] trim_logic_in
@@ -33,5 +30,9 @@ xbuf_c2 q_c2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_2
 xbuf_c1 q_c1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_2
 xbuf_c0 q_c0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
 xbuf_done q_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+
+* dec arrives through a kit buffer, so the latch drives a real gate input. It comes last, here and in
+* trim_hold, so that a mismatch sample draws the other devices as before.
+xbuf_dec dec vss vss vdd vdd dec_in sky130_fd_sc_hd__buf_2
 
 .ends trim_logic

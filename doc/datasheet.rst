@@ -100,6 +100,20 @@ Modes
      - closed
      - idle
 
+Reference source impedance
+--------------------------
+
+During trim, every decision drags vref through Cf while inn is tied to it, and vref recovers through its own
+source impedance and the 20 pF reservoir. The trimstep bench runs a full push either way followed by a 0.1 mV
+decision the other way and the same way, and the search decides correctly when each decision carries the output
+20 mV past vref within 1.5 us (the logic samples the latch 2 us after zero falls). We ran it at ss_cold, the
+slowest corner, with vref behind 10 kohm, 100 kohm, 1, 3 and 10 Mohm (``signoff sim signoff/spelt_whip.toml
+trimstep --corner ss_cold --samples 0 --at rvref=...``, all five blocks extracted, 2026-12-23). Every decision was
+correct, and the slowest took 1.08 us, at 100 kohm, where the recovery time of vref (2 us) matches the decision
+window. Above that the reservoir holds vref through the decision. The search therefore decides correctly with
+vref behind any source impedance from 10 kohm to at least 10 Mohm, the largest that was run. The offset after
+trim, and its drift, were run with the benches' 10 kohm only.
+
 Results
 -------
 

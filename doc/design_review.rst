@@ -81,3 +81,37 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
        0.6 LSB of the mean step. It gives 0.476 to 0.517 LSB over the corners. The centre step is the
        major carry and differs from the mean step by up to 18% at the corners (0.38 mV at ff_cold against a
        mean of 0.46 mV), so the search can leave at most 0.43 mV there (ss_hot).
+
+Review of the landed circuit
+----------------------------
+
+The landed circuit, with sw_opamp and sw_trimdac drawn, was read and simulated by one reviewer who had no part
+in it, with a few cases run beside the benches. The results below are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR8
+     - The Rf gate sat at the out end of Rf and saw the whole output swing. At ss_cold its NMOS is off and its
+       LVT PMOS has about 0.1 V of overdrive, so a 50 mV EMF at 150 kHz moved the mean of out minus vref by
+       -2.24 mV with HD2 at -51.7 dBc, three times the trimmed-offset limit, following the AM envelope.
+     - High
+     - The gate is at the inn end of Rf, where both its terminals sit at vref, and both its devices are LVT.
+     - lowband at every corner, held by our own rows lowband_shift (at most 0.2 mV), lowband_hd2 and lowband_hd3
+       (at most -60 dBc). On the old circuit the bench gives -2.22 mV and -51.8 dBc at ss_cold
+       (``signoff sim signoff/spelt_whip.toml lowband --corner ss_cold`` on a copy of the landed commit).
+       RESULT_DR8
+   * - DR9
+     - Each decision drags vref through Cf while inn is tied to it, and trimstep only ran the decision opposite
+       to the previous push, which gets a head start. Behind 50 kohm vref is still 13 to 15 mV off when the
+       next window opens.
+     - Medium
+     - trimstep runs four rounds: a full push either way followed by a 0.1 mV decision the other way and the
+       same way, and trim_decide takes the slowest. The datasheet states the vref source impedances run.
+     - RESULT_DR9

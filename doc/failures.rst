@@ -108,3 +108,45 @@ The first timing run of the routed trim logic reported one driver without parasi
 clock-tree step adds, whose output has no net. Fix: flow/run.py excuses only drivers with no net and fails on any
 connected driver without parasitics. ORFS's make rules track the RTL and the SDC but not config.mk, so the
 script also removes build/flow before every run to avoid reusing old results.
+
+The Rf gate rectified long-wave tones
+-------------------------------------
+The gate that opens Rf in trim mode sat at the out end of Rf, so its source followed the output swing. At
+ss_cold its NMOS is off (Vgs 0.81 V against a threshold near 1 V) and the LVT PMOS has about 0.1 V of overdrive,
+so its resistance followed the signal. The lowband bench (a 50 mV EMF at 150 kHz) at ss_cold moved the mean of
+out minus vref by -2.22 mV, with HD2 at -51.8 dBc. IM3 at 10 MHz could not see it, because Rf carries little of
+the feedback current there.
+Fix: the gate is at the inn end of Rf, where both its terminals sit at vref, and both its devices are LVT. The
+same bench gives a shift of 0.003 mV and HD2 of -116 dBc at ss_cold on the schematic.
+
+Magic counts the MIM's top plate metal twice
+--------------------------------------------
+With met4 over the whole top plate of Cf, as on sw_opamp's Miller capacitor, Magic extracted 170 fF between out
+and inn beside the MIM device itself (met4 to met3 at 84 aF/um2 under the plate, which the top plate shields in
+silicon). That is 4% of Cf and would have moved the gain down by 0.36 dB, out of the window at cap high.
+Fix: Cf's top plate is contacted by one 1 um met4 strap over a column of via3, and Magic then finds 9.9 fF
+between out and inn. Cf is 44.6 um square so that the low end of the window keeps 0.02 dB at ss_hot.
+
+res_high_po exists in five widths only
+--------------------------------------
+The bias core resistors were res_high_po of W=1, which the kit does not offer. Its KLayout LVS deck and Magic
+recognise 0.35, 0.69, 1.41, 2.85 and 5.73 um only.
+Fix: xr1 and xr2 are strips of W=1.41 in series (6 of 19.285 um and 12 of 18.91 um), which keep the resistance
+at tt once the heads of each strip are counted.
+
+The latch's offset follows a fraction of a femtofarad
+-----------------------------------------------------
+The first drawing of sw_latch routed sn and rn up to the logic rows, where each picked up about 0.5 fF from q,
+qd and ckb, and the latch_offset bench read -2.0 mV. A 0.2 fF difference in the clock's coupling to sn and rn
+was worth 1.2 mV.
+Fix: the first isolation inverters sit in the mirrored rows, the clock and the tail are on the centre line,
+and sn and rn each get a vertical line on their own side and cross once. The offset is 0.04 to 0.09 mV.
+
+One finger a device made the whole run slow
+-------------------------------------------
+Magic writes a device for each finger, and with sw_opamp and sw_trimdac drawn one whole run took 81 s of CPU,
+most of it in device evaluation (ngspice's statistics of one whole run at tt, on one thread of a busy machine:
+79 of 110 s in the matrix load, for 682 instances). The DAC's 140 dummies
+alone were more devices than the other three blocks.
+Fix: scripts/merge_fingers.py merges the parallel fingers of Magic's extraction into multi-finger devices and
+drops the dummies before the whole-circuit benches take it, with every capacitor kept.

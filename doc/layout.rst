@@ -1,10 +1,11 @@
-Layout of sw_opamp and sw_trimdac
-=================================
+Layout of the five blocks
+=========================
 
-Both blocks are drawn from SKY130 layers by short klayout.db scripts in layout/, because the PDK's KLayout
-PCell library has no Python modules on this machine. ``make gds`` writes build/gds/sw_opamp.gds and
-build/gds/sw_trimdac.gds, which are never committed. Each script takes its sizes from parameters at its top.
-The pictures below are made by ``make layout-png`` (scripts/layout_png.py).
+Every analog block is drawn from SKY130 layers by a short klayout.db script in layout/, because the PDK's
+KLayout PCell library has no Python modules on this machine. The scripts share layout/sky130.py, which holds the
+layer numbers, cut rows, via stacks and port pins and nothing else. ``make gds`` writes build/gds/CELL.gds, which
+is never committed, and each script takes its sizes from parameters at its top. The pictures below are made by
+``make layout-png`` (scripts/layout_png.py).
 
 sw_opamp
 --------
@@ -39,8 +40,8 @@ over each row it uses and one met3 spine. Every PMOS is LVT, so no hvtp is drawn
    * - other NMOS
      - 10 um fingers
 
-Magic counts 296 fF between out and comp beside the MIM device itself (the met4 top-plate strap over met3), so
-the extracted Miller capacitance is about 4% above the schematic's. The extracted unity-gain frequency is
+Magic counts 296 fF between out and comp beside the MIM device itself, almost all of it met4 over the met3 plate
+under the top plate, so the extracted Miller capacitance is about 4% above the schematic's. The extracted unity-gain frequency is
 191 MHz at tt against 205 MHz on the schematic.
 
 sw_trimdac
@@ -55,12 +56,100 @@ take the two middle columns. Each bit has one multi-finger cascode fed by a met2
 the 14 inverters sit in a row at the top. The extracted netlist holds 208 working devices and 140 dummies, which
 LVS drops.
 
+sw_dcfb
+-------
+
+.. image:: layout_sw_dcfb.png
+
+The block is 150.6 by 103.5 um, and most of it is the 20 pF vref reservoir on the left: four 50 um MIMs on one
+vss met3 plate, with their top plates joined in met4. Cf is one 44.6 um MIM at the top right with its met3
+bottom plate on out and its top plate on inn, so the bottom plate's parasitic to the substrate loads out. Its
+top plate is contacted by a single 1 um met4 strap over a column of via3 (see doc/failures.rst for why). The
+three gates and their drive logic sit below Cf in one NMOS and one PMOS row, with the inn to vref pair (8 fingers
+of 5 um, inn on the inner strips) next to the single met3 inn line. Rf is 25 straight res_high_po strips of
+0.35 by 40 um joined at their heads by li, with a dummy strip tied to vss at each end of the array, and the
+reset resistor is one 1 by 30 um strip inside the same implant region.
+
+Magic finds 9.9 fF between out and inn beside the MIM itself and 27.5 fF from inn to AC ground (15.8 fF of it to
+vref, from the inn to vref pair). A 10% move of the 9.9 fF moves Cf by 0.025% and the gain by 0.002 dB.
+
+sw_latch
+--------
+
+.. image:: layout_sw_latch.png
+
+The block is 18.7 by 32.2 um. Everything that sets the offset is mirrored about the vertical centre line, with
+the inp side on the left: the input pair in one LVT diffusion (xp, inp gate, tail, inn gate, xn), the row of the
+first isolation inverters, integration capacitors, NMOS regenerative pair and tail, and the PMOS row with the
+reset switches and the PMOS pair on one diffusion. The clock and the tail run on the centre line, and sn and rn
+each have a vertical met3 line on their own side and cross once, in a channel between two taps. The matched rows
+end in floating dummy poly, so the block has no dummy transistors. The second isolation inverters, the NAND
+latch, the output buffers and the clock gate and driver are placed in rows at the top, away from the inputs,
+which enter at the bottom edge.
+
+sw_bias
+-------
+
+.. image:: layout_sw_bias.png
+
+The block is 60.7 by 81.5 um. The 1:8 core pair is one LVT row of 20 um fingers placed xmn7, 4 of xmn2, xmn1,
+4 of xmn2, xmn7, symmetric about xmn1 at the centre. The PMOS mirror row (4 um fingers) is xmp3 xmp3 xmp4, xmp1
+xmp2, xmp4 xmp3 xmp3, also symmetric. Matched rows end in dummy poly of the same length. The core resistor is
+6 and the ncas resistor 12 straight res_high_po strips of W=1.41, joined on li at their heads, with a bare poly
+dummy strip at each end. The start-up devices sit in their own column 4 um to the right of the core, and the
+three long-channel pull-ups share one gate at the end of the top row.
+
+Extraction and simulation
+-------------------------
+
+Each block's own configuration simulates Magic's capacitance extraction as it is. The whole-circuit
+configuration (signoff/spelt_whip.toml) takes the same extraction with the parallel fingers of each device merged
+into one multi-finger instance and the shorted dummies dropped, by scripts/merge_fingers.py, which the sign-off
+matches against the schematic. The merge keeps each finger's width (the models bin on w/nf), sums the junction
+areas and perimeters by terminal, and keeps every capacitor and resistor. With capacitance only, every finger of
+a device sits on the same four nets, so the merged netlist is the same circuit. Mismatch in the kit scales with
+the summed area, as it does for separate fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Schematic instances
+     - Magic's devices
+     - Merged devices
+   * - sw_opamp
+     - 114.5 by 90.5
+     - 15
+     - 226 (4 dummies)
+     - 13 MOS, 2 passives
+   * - sw_trimdac
+     - 92.1 by 24.4
+     - 55
+     - 362 (140 dummies)
+     - 56
+   * - sw_dcfb
+     - 150.6 by 103.5
+     - 26
+     - 63 (2 dummy strips)
+     - 16 MOS, 33 passives
+   * - sw_latch
+     - 18.7 by 32.2
+     - 39
+     - 39
+     - 39
+   * - sw_bias
+     - 60.7 by 81.5
+     - 39
+     - 51
+     - 21 MOS, 18 strips
+
 Sign-off
 --------
 
-Each drawn block has its own configuration of kind analog (signoff/sw_opamp.toml, signoff/sw_trimdac.toml) at
-tt, ss_cold and ff_cold. It requires zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match,
-and one row on the block alone on its extracted netlist.
+Each drawn block has its own configuration of kind analog (signoff/sw_opamp.toml, sw_trimdac.toml,
+sw_dcfb.toml, sw_latch.toml and sw_bias.toml) at tt, ss_cold and ff_cold. It requires zero DRC errors in
+KLayout's deck and in Magic's full rules, an LVS match, and one row on the block alone on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -73,17 +162,33 @@ and one row on the block alone on its extracted netlist.
    * - opamp_dc_gain (dB)
      - at least 60
      - 81.9
-     - 80.4
+     - 80.3
      - 84.6
    * - dac_min_step (LSB)
      - at least 0.5
      - 1.000
      - 1.000
      - 1.000
+   * - dcfb_corner (kHz), the Rf Cf corner
+     - 20 to 55
+     - 38.9
+     - 32.0
+     - 51.2
+   * - latch_offset (mV), from a slow ramp
+     - at most 2
+     - 0.038
+     - 0.092
+     - 0.006
+   * - bias_unit_current (uA), one nbias unit after a 1 us ramp
+     - 7.6 to 17.5
+     - 11.7
+     - 8.65
+     - 12.8
 
-These figures are from ``signoff run`` on each configuration on 2026-12-22, which ended SIGNOFF PASS. In the
-models configuration both blocks are simulated from their extracted layouts, capacitance only. Antenna rules,
-electromigration and IR drop were not checked, and the DAC row has no mismatch samples.
+These figures are from ``signoff run`` on each configuration on 2026-12-23, which ended SIGNOFF PASS for every
+block in 6 to 22 s. Antenna rules, electromigration and IR drop were not checked, and no block row has mismatch
+samples.
 
 A planted layout fault (tests/faults/pair_drain_swapped.patch) moves the drains of one quarter of the upper pair
-row to foldn, and LVS must catch it.
+row to foldn, and LVS must catch it. The start-up and Cf faults of the whole-circuit configuration patch the
+layout scripts of sw_bias and sw_dcfb together with their schematics, so their layouts still match.

@@ -12,3 +12,8 @@ crossings: build/trim_search.vvp
 	done; done; \
 	grep -h '^row ' build/crossings/*.log | sort > build/crossings/summary.txt; \
 	cat build/crossings/summary.txt; exit $$status
+
+# Headroom of the op-amp's current sources and cascodes on the schematic, at every corner, outside CI
+.PHONY: headroom
+headroom:
+	$(SIGNOFF) sim crossings/spelt_whip_crossings.toml headroom --schematic --samples 0

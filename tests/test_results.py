@@ -1,0 +1,44 @@
+"""Tests of scripts/results.py on a small report written here."""
+
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from scripts import results
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests/cases/results"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def test_rows_in_order_with_status_and_own_mark():
+    found = results.table(CASE / "demo.toml", CASE / "report.json", CASE / "pending")
+    assert found == [("gain", "at least 5, at most 7", "7.04", "dB", "ff_cold", "missed, pending"),
+                     ("width", "at least 45", "52", "MHz", "ss_hot", "met (stretch)"),
+                     ("decide (own)", "at most 1.5", "0.57", "us", "ss_cold sample 3", "met")]
+
+
+def test_markdown_and_rst_carry_every_row():
+    found = results.table(CASE / "demo.toml", CASE / "report.json", CASE / "pending")
+    assert results.markdown(found).splitlines()[2] == "| gain | at least 5, at most 7 | 7.04 | dB | ff_cold | missed, pending |"
+    assert results.rst(found).count("   * - ") == 4
+
+
+def test_a_row_missing_from_the_report_fails(tmp_path):
+    data = json.loads((CASE / "report.json").read_text())
+    del data["checks"]["spec"]["figures"]["spec.decide"]
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    with pytest.raises(results.MarginError, match="decide"):
+        results.table(CASE / "demo.toml", tmp_path / "report.json", CASE / "pending")
+
+
+def test_a_missing_report_fails(tmp_path, capsys):
+    assert results.main([str(CASE / "demo.toml"), str(tmp_path / "none.json"), str(CASE / "pending"), "rst"]) == 1
+    assert capsys.readouterr().out.startswith("error:")
