@@ -26,15 +26,17 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
      - cap_mim_m3_1 moves +12.0% and -11.4% over the cap corners, a 2.03 dB spread against the 2.0 dB gain
        window.
      - Medium
-     - None within the specification. Cf is one 44.65 um square, centred near 4.02 pF with its wiring.
-     - ac at every corner prints the gain to 0.01 dB. 5.02 dB at ss_hot and ss_cold, 7.04 dB at ff_cold, so
-       gain_1mhz and function_gain_corners are pending at ff_cold.
+     - None within the specification. Cf is one 44.6 um square, drawn with 9.9 fF of wiring beside it.
+       Three attempts at a narrower spread are recorded in doc/gain_window.rst.
+     - ac at every corner prints the gain to 0.01 dB. With all five blocks extracted, 5.02 dB at ss_hot and
+       ss_cold and 7.04 dB at ff_cold, so gain_1mhz and function_gain_corners are pending at ff_cold.
    * - DR3
      - Cf still holds the last decision when trim ends, and at ss_hot 0.32 mV would be left after 40 us.
      - Medium
      - zero stays high for two periods after trim falls, with Rf closed, before done rises.
-     - whole prints the offset 40 and 60 us after done. The two differ by at most 0.00004 mV in any worst
-       sample, and the worst is 0.50 mV at ss_hot.
+     - whole prints the offset 20 and 30 us after done (40 and 60 us until 2026-12-23, when the two differed by
+       at most 0.00004 mV in any worst sample). At tt the output is within 1.2 uV of its final value 20 us
+       after done.
    * - DR4
      - gm/Id of the pair rises at -40 C, so a 14.5 mV range at 27 C would fall to about 11 mV.
      - Medium
@@ -51,11 +53,13 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
      - Low
      - A budget of 60 s of CPU for each.
      - One whole run at ss_hot (sample 1) took 20.6 s of CPU and one drift run 18.9 s (17.1 s search, 1.8 s
-       hold), each on one thread, timed with ``/usr/bin/time`` on the decks of the signoff run. With sw_opamp and
-       sw_trimdac extracted (the decks of the clean-clone CI run), the same whole run took 81 s of CPU and the
-       drift run 75 s (68 s search, 7 s hold), both over the 60 s budget. The whole signoff run of
-       spelt_whip.toml then took 39 minutes on 8 cores. The extracted DAC's 140 dummy devices and the wiring
-       capacitors are the likely cause, and the run time has not been reduced yet.
+       hold) on the schematic. With sw_opamp and sw_trimdac extracted one finger a device, the same whole run
+       took 81 s and the drift run 75 s, and the whole signoff run of spelt_whip.toml 39 minutes on 8 cores.
+       With all five blocks extracted and their fingers merged (doc/layout.rst) and the transients ended 20 us
+       after the search, the whole run takes 28.5 s of CPU (10,801 accepted time points, 1,268 equations, 17.8 s
+       of it in the matrix load) and the drift run 32 s (29.2 s search, 2.7 s hold), each on one thread with
+       ngspice's ``rusage all`` on the decks of the signoff run of 2026-12-23. That signoff run of
+       spelt_whip.toml took 12 minutes 56 s on 8 cores, and the clean-clone .ci/run CI_LENGTH.
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low
@@ -106,7 +110,9 @@ in it, with a few cases run beside the benches. The results below are from the r
      - lowband at every corner, held by our own rows lowband_shift (at most 0.2 mV), lowband_hd2 and lowband_hd3
        (at most -60 dBc). On the old circuit the bench gives -2.22 mV and -51.8 dBc at ss_cold
        (``signoff sim signoff/spelt_whip.toml lowband --corner ss_cold`` on a copy of the landed commit).
-       RESULT_DR8
+       With the fix, lowband at every corner in ``signoff run signoff/spelt_whip.toml`` (all five blocks
+       extracted, 2026-12-23) gives a shift of at most 0.003 mV (ss_cold), HD2 of at most -103 dBc and HD3 of at
+       most -112 dBc (ss_hot).
    * - DR9
      - Each decision drags vref through Cf while inn is tied to it, and trimstep only ran the decision opposite
        to the previous push, which gets a head start. Behind 50 kohm vref is still 13 to 15 mV off when the
@@ -114,4 +120,6 @@ in it, with a few cases run beside the benches. The results below are from the r
      - Medium
      - trimstep runs four rounds: a full push either way followed by a 0.1 mV decision the other way and the
        same way, and trim_decide takes the slowest. The datasheet states the vref source impedances run.
-     - RESULT_DR9
+     - trimstep at every corner in the same run gives 0.17 to 0.57 us against our own 1.5 us row, the slowest
+       being the same-way decision at ss_cold. At ss_cold with vref behind 10 kohm to 10 Mohm every decision is
+       correct, the slowest 1.08 us at 100 kohm (doc/datasheet.rst).
