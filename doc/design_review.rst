@@ -59,7 +59,7 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
        after the search, the whole run takes 28.5 s of CPU (10,801 accepted time points, 1,268 equations, 17.8 s
        of it in the matrix load) and the drift run 32 s (29.2 s search, 2.7 s hold), each on one thread with
        ngspice's ``rusage all`` on the decks of the signoff run of 2026-12-23. That signoff run of
-       spelt_whip.toml took 12 minutes 56 s on 8 cores, and the clean-clone .ci/run CI_LENGTH.
+       spelt_whip.toml took 12 minutes 56 s on 8 cores, and the whole clean-clone .ci/run 15 minutes 18 s, against 43 minutes before.
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low
@@ -123,3 +123,11 @@ in it, with a few cases run beside the benches. The results below are from the r
      - trimstep at every corner in the same run gives 0.17 to 0.57 us against our own 1.5 us row, the slowest
        being the same-way decision at ss_cold. At ss_cold with vref behind 10 kohm to 10 Mohm every decision is
        correct, the slowest 1.08 us at 100 kohm (doc/datasheet.rst).
+
+Notes
+-----
+
+The headroom bench (doc/margins.rst) shows the op-amp's tail 36 mV into triode at ss_hot and 82 mV at the
+ss_passives_low crossing, with every row still met there. It loses common-mode and supply rejection at those
+corners, and drift at ss_hot (0.60 mV at worst) stays inside its 2 mV row. Widening the tail would need the
+nbias reference and every mirror on it to change with it, so it is left as it is and recorded here.

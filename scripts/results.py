@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts.margins import MarginError, rows  # noqa: E402
 
 WHERE = re.compile(r"\) at (.+?)(?:;|$)")
+STRETCH = re.compile(r"stretch row (\w+), (met|missed): (.*)")
 
 
 def limit(row):
@@ -37,6 +38,11 @@ def table(config, report, pending):
     if not spec:
         raise MarginError(f"{report_path}: no spec check")
     items = {item["name"]: item for item in spec["items"]}
+    # Stretch rows gate nothing and come as notes: "stretch row NAME, met: TEXT".
+    for note in spec.get("notes", []):
+        match = STRETCH.match(note)
+        if match:
+            items[match[1]] = {"name": match[1], "status": "pass" if match[2] == "met" else "fail", "text": match[3]}
     figures = spec.get("figures", {})
     locked = {row["name"] for row in rows(Path(config).parent / f"{data['name']}.limits.toml")}
     waiting = pending_rows(pending, data["name"])
