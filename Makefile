@@ -11,19 +11,19 @@ include mk/crossings.mk
 
 .PHONY: all sim test pytest signoff clean
 
-all: build/trim_search.vvp merged
+all: build/trim_search.vvp merged macro
 
 # whole bench at typical, for a quick look
 sim: build/trim_search.vvp merged
 	$(SIGNOFF) sim signoff/spelt_whip.toml whole --corner tt
 
 # everything from source, the project's own tests, then sign-off on each configuration
-test: build/trim_search.vvp merged logic-tb pytest signoff
+test: build/trim_search.vvp merged macro logic-tb pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/trim_search.vvp merged
+signoff: build/trim_search.vvp merged macro
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 clean:

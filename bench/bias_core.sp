@@ -1,7 +1,8 @@
 sw_bias bias_core: nbias unit current after a 1 us supply ramp
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-xdut vdd 0 nbias ncas pbias pcas sw_bias
+xdut vdd 0 nbias ncas pbias pcas pd sw_bias
+rpd pd 0 1k
 
 * one tail unit on nbias, its drain current read by vunit
 vunit vdd unit 0

@@ -25,7 +25,8 @@ rcode2 code2_src code2 1k
 rcode1 code1_src code1 1k
 rcode0 code0_src code0 1k
 
-xbias vdd 0 nbias ncas pbias pcas sw_bias
+xbias vdd 0 nbias ncas pbias pcas pd sw_bias
+rpd pd 0 1k
 .include ../spice/sw_bias.spice
 
 xdut vdd 0 nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn sw_trimdac

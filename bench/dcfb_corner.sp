@@ -4,11 +4,12 @@ vdd vdd 0 {vdd}
 vmid vref 0 {vdd/2}
 vtrim trim 0 0
 rzero zero 0 1k
+rpd pd 0 1k
 
 * inn is held at vref, so the 0 V source reads the feedback current
 vout out vref dc 0 ac 1
 vinn inn vref 0
-xdut vdd 0 out inn vref trim zero sw_dcfb
+xdut vdd 0 out inn vref trim zero pd sw_dcfb
 
 .control
 ac dec 100 1e3 1e7

@@ -17,8 +17,9 @@ vemf emf 0 dc 0
 cwhip emf inn 8p
 cload out 0 2p
 
-xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
-.include ../spice/spelt_whip.spice
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd spelt_whip_wired
+rpd pd 0 1k
+.include wiring.inc
 
 * Read at the end of a transient from the supply ramp, so the start-up is the one the macro takes.
 * The devices are probed by their schematic names, so this bench runs with --schematic.

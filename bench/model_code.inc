@@ -17,7 +17,8 @@ rcode0 code0_src code0 1k
 
 vemf emf 0 dc 0
 cwhip emf inn 8p
-xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd spelt_whip_wired
+rpd pd 0 1k
 
 .control
 set num_threads=1

@@ -2,7 +2,8 @@
 
 vemf emf 0 dc 0 ac 1
 cwhip emf inn 8p
-xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd spelt_whip_wired
+rpd pd 0 1k
 
 .control
 set num_threads=1

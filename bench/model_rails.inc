@@ -2,14 +2,15 @@
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-xbias vdd 0 nbias ncas pbias pcas sw_bias
+xbias vdd 0 nbias ncas pbias pcas pd sw_bias
 
 * These copies have a deck of their own because their operating point takes gmin stepping,
 * which every analysis of the op-amp deck would repeat.
 vlow low mid dc -0.1
-xlow vdd 0 low mid out_low nbias ncas pbias pcas low_foldp low_foldn sw_opamp
+xlow vdd 0 low mid out_low nbias ncas pbias pcas low_foldp low_foldn pd sw_opamp
 vhigh high mid dc 0.1
-xhigh vdd 0 high mid out_high nbias ncas pbias pcas high_foldp high_foldn sw_opamp
+xhigh vdd 0 high mid out_high nbias ncas pbias pcas high_foldp high_foldn pd sw_opamp
+rpd pd 0 1k
 
 .control
 set num_threads=1

@@ -6,8 +6,9 @@ spelt_whip noise: input noise referred to the whip EMF
 vemf emf 0 dc 0 ac 1
 cwhip emf inn 8p
 
-xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
-.include ../spice/spelt_whip.spice
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd spelt_whip_wired
+rpd pd 0 1k
+.include wiring.inc
 
 .control
 noise v(out) vemf dec 1 10meg 10meg

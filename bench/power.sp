@@ -6,8 +6,9 @@ spelt_whip power: supply power in normal mode with the trim idle
 vemf emf 0 dc 0
 cwhip emf inn 8p
 
-xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
-.include ../spice/spelt_whip.spice
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd spelt_whip_wired
+rpd pd 0 1k
+.include wiring.inc
 
 * The reference divider is the testbench's, so its current is taken out of the supply figure.
 .control

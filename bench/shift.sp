@@ -29,8 +29,9 @@ vemf emf 0 dc 0
 cwhip emf inn 8p
 cload out 0 2p
 
-xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
-.include ../spice/spelt_whip.spice
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd spelt_whip_wired
+rpd pd 0 1k
+.include wiring.inc
 
 * Normal mode holds out at vref plus the offset through Rf, and the settle phase of trim mode
 * (trim and zero high) holds it there through the reset gate. The difference is the trim-mode shift.

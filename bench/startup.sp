@@ -17,8 +17,9 @@ vemf emf 0 dc 0
 cwhip emf inn 8p
 cload out 0 2p
 
-xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec spelt_whip
-.include ../spice/spelt_whip.spice
+xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd spelt_whip_wired
+rpd pd 0 1k
+.include wiring.inc
 
 * The core current (drop on the core resistor), nbias and the pbias overdrive must all be within 5%
 * of their final values. Each is timed from the end of the ramp to its last exit from that band.

@@ -7,15 +7,16 @@ vemf emf 0 dc 0
 cwhip emf inn 8p
 
 * The blocks are wired as in spelt_whip, with the probe between the op-amp and out.
-xbias vdd 0 nbias ncas pbias pcas sw_bias
-xamp vdd 0 vref inn amp_out nbias ncas pbias pcas foldp foldn sw_opamp
+xbias vdd 0 nbias ncas pbias pcas pd sw_bias
+xamp vdd 0 vref inn amp_out nbias ncas pbias pcas foldp foldn pd sw_opamp
 vprobe amp_out out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
-xfb vdd 0 out inn vref trim zero sw_dcfb
+xfb vdd 0 out inn vref trim zero pd sw_dcfb
+rpd pd 0 1k
 xdac vdd 0 nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn sw_trimdac
 xlatch vdd 0 clk trim out vref dec sw_latch
 xwiring 0 inn out foldp foldn sw_wiring
-.include ../spice/spelt_whip.spice
+.include wiring.inc
 
 * Return ratio of the negative-feedback loop: rr = -1/(1 - 1/d), with
 * d = 2(i1 v2 - v1 i2) - v1 - i2 from a voltage run (1) and a current run (2).

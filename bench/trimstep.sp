@@ -35,13 +35,14 @@ vstep step 0 pwl(0 0 0.5u 0 0.501u -20 3.5u -20 3.501u 0.1 8.5u 0.1 8.501u 20 11
 bodrive inp vref v = v(step) * 1e-3 - {null}
 
 * the blocks as in spelt_whip, with inp broken out for the overdrive
-xbias vdd 0 nbias ncas pbias pcas sw_bias
-xamp vdd 0 inp inn out nbias ncas pbias pcas foldp foldn sw_opamp
-xfb vdd 0 out inn vref trim zero sw_dcfb
+xbias vdd 0 nbias ncas pbias pcas pd sw_bias
+xamp vdd 0 inp inn out nbias ncas pbias pcas foldp foldn pd sw_opamp
+xfb vdd 0 out inn vref trim zero pd sw_dcfb
+rpd pd 0 1k
 xdac vdd 0 nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn sw_trimdac
 xlatch vdd 0 clk trim out vref dec sw_latch
 xwiring 0 inn out foldp foldn sw_wiring
-.include ../spice/spelt_whip.spice
+.include wiring.inc
 
 .control
 op

@@ -57,6 +57,9 @@ Pins
    * - code[5:0], done
      - logic outputs
      - code in use, search or load finished
+   * - pd
+     - logic input
+     - power-down, high to switch the macro off
 
 Modes
 -----
@@ -100,6 +103,53 @@ Modes
      - closed
      - idle
 
+Power-down
+----------
+
+With pd high the bias core is held off, its start-up is held low and every bias line goes to its off rail, so
+the op-amp, the DAC and the latch carry no current. A gate in sw_dcfb holds out at vref, so the DC-coupled mixer
+input stays biased, and inn follows through Rf. The trim code stays on the pins, because the tester or the
+receiver's register holds it. When pd falls, the start-up brings the core up as it does at power-up, and the
+output returns to its offset with the code on the pins.
+
+The powerdown bench ramps the supply with pd high, reads the macro's own supply current from a transient after
+the ramp and the pin have settled, and then lets pd fall at 30 us. Its figures below are from
+``signoff run signoff/spelt_whip.toml`` on 2026-12-23, with all five blocks extracted, and are held by our own
+rows pd_current (at most 2 uA) and wakeup (at most 50 us). The wake-up is timed to the last exit of the core
+current from 5% of its final value and of the output from 0.8 mV of its final offset, with the code 100000 held
+on the pins. The startup row, with pd low, still gives 0.59 to 1.51 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current with pd high (uA)
+     - Wake-up (us)
+     - Output offset with code 100000 (mV)
+   * - tt
+     - 0.188
+     - 22.8
+     - 0.56
+   * - ss_hot
+     - 0.131
+     - 30.2
+     - 0.82
+   * - ss_cold
+     - 0.104
+     - 28.2
+     - 0.58
+   * - ff_cold
+     - 0.318
+     - 16.1
+     - 0.39
+
+Most of the current is the start-up chain's, which flows into the pull-down that holds the start node low. The
+output settles with Rf Cf after the bias is back, which takes 0.13 to 0.65 us (a schematic run outside the
+benches). At ff, 85 C and 1.98 V, outside the
+corners, a schematic run outside the benches drew 1.86 uA, of which 0.53 uA is the leakage of the second stage's
+load, so there is little margin there. A planted fault that leaves the start-up held off after power-down
+(tests/faults/startup_held_by_pd.patch) is caught by the wakeup row.
+
 Reference source impedance
 --------------------------
 
@@ -113,6 +163,99 @@ correct, and the slowest took 1.08 us, at 100 kohm, where the recovery time of v
 window. Above that the reservoir holds vref through the decision. The search therefore decides correctly with
 vref behind any source impedance from 10 kohm to at least 10 Mohm, the largest that was run. The offset after
 trim, and its drift, were run with the benches' 10 kohm only.
+
+Integration
+-----------
+
+The figures an integrator asks for first, each from the bench named beside it, on all five blocks extracted,
+from ``make integration`` and ``signoff run`` on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Worst corner
+     - Bench
+   * - Supply to out at 150 kHz, 1 MHz, 10 MHz
+     - +3.79, +0.50, -17.5 dB
+     - ff_cold
+     - psrr
+   * - Largest vref source impedance run at which the trim decides correctly
+     - 10 Mohm (every impedance run from 10 kohm)
+     - ss_cold
+     - trimstep
+   * - Supply at which the bias starts, 100 us ramp
+     - 1.536 V, against the 1.62 V minimum
+     - ss_cold
+     - start_supply
+   * - Supply current in power-down
+     - 0.318 uA
+     - ff_cold
+     - powerdown
+   * - Wake-up from pd falling
+     - 30.2 us
+     - ss_hot
+     - powerdown
+   * - Area of the macro
+     - 232.1 by 235.6 um (54,687 um2)
+     -
+     - signoff/spelt_whip_macro.toml
+
+The supply rejection is that of the reference. vref is vdd/2 from the benches' divider, with a pole near
+0.8 MHz from its 10 kohm against the 20 pF reservoir, and out follows vref with a gain of 1 + Ca/Cf, about 3
+(+9.4 dB). With the divider fed from a clean supply, out over vdd is -35 to -44 dB, so a receiver that wants
+better rejection should filter vref or derive it from a clean supply. The figure at 150 kHz is +2.65 dB at the
+ss corners (cap high) and +3.79 dB at ff_cold (cap low). At ss_cold the core creeps from 1.52 V and snaps on by
+1.54 V, 85 mV under the minimum supply.
+
+Macro pins
+----------
+
+The assembled macro (layout/spelt_whip.py, build/lef/spelt_whip.lef) has the pins below, each on metal at its
+edge. The trim logic sits outside the macro and drives trim, zero and the code through kit buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Edge
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - left
+   * - vref
+     - analog input
+     - vdd/2 through about 10 kohm
+     - left
+   * - inn
+     - analog input
+     - whip, EMF behind about 8 pF, DC at vref
+     - bottom
+   * - out
+     - analog output
+     - vref plus the trimmed offset, into 2 pF
+     - right
+   * - clk
+     - logic input
+     - CMOS, 1 MHz during trim, with 1 ns edges
+     - right
+   * - trim, zero, code5 to code0
+     - logic inputs
+     - CMOS, from sky130_fd_sc_hd__buf_2
+     - top (zero on the right)
+   * - dec
+     - logic output
+     - CMOS, into one kit gate
+     - right
+   * - pd
+     - logic input
+     - CMOS, high for power-down
+     - right
+
+.. image:: layout_spelt_whip.png
 
 Results
 -------
@@ -360,5 +503,5 @@ Layout
 .. image:: layout_sw_opamp.png
 .. image:: layout_sw_dcfb.png
 
-Every block is drawn and extracted (capacitance only): sw_opamp (114.5 by 90.5 um), sw_dcfb (150.6 by 103.5 um),
-sw_bias (60.7 by 81.5 um), sw_trimdac (92.1 by 24.4 um) and sw_latch (18.7 by 32.2 um). See doc/layout.rst.
+The macro is 232.1 by 235.6 um. Every block is drawn and extracted (capacitance only): sw_opamp (114.5 by 90.5 um), sw_dcfb (150.5 by 103.5 um),
+sw_bias (62.9 by 85.0 um), sw_trimdac (92.1 by 24.4 um) and sw_latch (18.7 by 32.2 um). See doc/layout.rst.

@@ -150,3 +150,11 @@ most of it in device evaluation (ngspice's statistics of one whole run at tt, on
 alone were more devices than the other three blocks.
 Fix: scripts/merge_fingers.py merges the parallel fingers of Magic's extraction into multi-finger devices and
 drops the dummies before the whole-circuit benches take it, with every capacitor kept.
+
+The op-amp bench lost its operating point with the power-down switches
+---------------------------------------------------------------------
+With the power-down switches in sw_bias, the operating point of bench/opamp_a0.sp failed at ss_cold, and ngspice
+fell back to a transient in which the 1 F capacitor held inn at 0 and out ended at vdd, giving -164 dB. Nodesets
+did not help.
+Fix: the bench sets ``.option rshunt=1e12`` (1 Tohm from every node to ground), which leaves the gain unchanged to
+four digits and lets every corner converge.

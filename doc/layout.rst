@@ -1,5 +1,5 @@
-Layout of the five blocks
-=========================
+Layout of the blocks and the macro
+==================================
 
 Every analog block is drawn from SKY130 layers by a short klayout.db script in layout/, because the PDK's
 KLayout PCell library has no Python modules on this machine. The scripts share layout/sky130.py, which holds the
@@ -61,7 +61,7 @@ sw_dcfb
 
 .. image:: layout_sw_dcfb.png
 
-The block is 150.6 by 103.5 um, and most of it is the 20 pF vref reservoir on the left: four 50 um MIMs on one
+The block is 150.5 by 103.5 um, and most of it is the 20 pF vref reservoir on the left: four 50 um MIMs on one
 vss met3 plate, with their top plates joined in met4. Cf is one 44.6 um MIM at the top right with its met3
 bottom plate on out and its top plate on inn, so the bottom plate's parasitic to the substrate loads out. Its
 top plate is contacted by a single 1 um met4 strap over a column of via3 (see doc/failures.rst for why). The
@@ -92,12 +92,67 @@ sw_bias
 
 .. image:: layout_sw_bias.png
 
-The block is 60.7 by 81.5 um. The 1:8 core pair is one LVT row of 20 um fingers placed xmn7, 4 of xmn2, xmn1,
+The block is 62.9 by 85.0 um. The 1:8 core pair is one LVT row of 20 um fingers placed xmn7, 4 of xmn2, xmn1,
 4 of xmn2, xmn7, symmetric about xmn1 at the centre. The PMOS mirror row (4 um fingers) is xmp3 xmp3 xmp4, xmp1
 xmp2, xmp4 xmp3 xmp3, also symmetric. Matched rows end in dummy poly of the same length. The core resistor is
 6 and the ncas resistor 12 straight res_high_po strips of W=1.41, joined on li at their heads, with a bare poly
 dummy strip at each end. The start-up devices sit in their own column 4 um to the right of the core, and the
 three long-channel pull-ups share one gate at the end of the top row.
+
+The assembled macro
+-------------------
+
+.. image:: layout_spelt_whip.png
+
+layout/spelt_whip.py places the five drawn blocks as instances of their own GDS and draws the wires between them
+as straight routes in the script. It reads each block's pins from its GDS labels, so a block drawn again with a
+pin moved still routes, and it stops with a message where a route would no longer fit. The same script writes the
+LEF abstract (build/lef/spelt_whip.lef). The macro is 232.1 by 235.6 um (54,687 um2).
+
+sw_dcfb sits at the bottom left and sw_opamp 3 um above it, shifted so that its inn trunk lies straight over
+Cf's inn strap. inn is one met4 line from the bottom-edge port up to the pair, crossed once by the vref met5 line
+and by no out or clock wire. sw_trimdac is at the top, with foldp and foldn side by side on met4, 2.1 um apart and
+30 to 40 um long. sw_bias is left of the op-amp, with its lines in a met3 channel above it under two met5 supply
+stripes. sw_latch is mirrored, right of sw_dcfb and under the op-amp, next to Cf's out pin. vdd, vss and vref
+enter on the left edge, inn at the bottom, out, zero, clk, dec and pd on the right, and the code and trim at the
+top.
+
+The table compares Magic's capacitance of four nets on the extracted macro with the sum of the blocks' own
+extractions, and the difference, which the wires between blocks add, with the estimates that the whole-circuit
+benches add to the blocks' extractions (bench/wiring.inc). Every estimate is above what the layout shows, so the
+benches stay pessimistic and the estimates are kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Macro (fF)
+     - Blocks' own (fF)
+     - Added by the wires (fF)
+     - Estimate in the benches (fF)
+   * - inn
+     - 73.1
+     - 67.0
+     - 6.1
+     - 60
+   * - out
+     - 535.1
+     - 506.1
+     - 29.0
+     - 150
+   * - foldp
+     - 205.3
+     - 196.6
+     - 8.7
+     - 40
+   * - foldn
+     - 203.1
+     - 195.1
+     - 8.0
+     - 40
+
+The figures are Magic's parasitic capacitors only (the MIM devices are not counted), from ``signoff extract``
+on 2026-12-23.
 
 Extraction and simulation
 -------------------------
@@ -120,29 +175,33 @@ the summed area, as it does for separate fingers.
      - Merged devices
    * - sw_opamp
      - 114.5 by 90.5
-     - 15
-     - 226 (4 dummies)
-     - 13 MOS, 2 passives
+     - 16
+     - 227 (4 dummies)
+     - 14 MOS, 2 passives
    * - sw_trimdac
      - 92.1 by 24.4
      - 55
      - 362 (140 dummies)
      - 56
    * - sw_dcfb
-     - 150.6 by 103.5
-     - 26
-     - 63 (2 dummy strips)
-     - 16 MOS, 33 passives
+     - 150.5 by 103.5
+     - 30
+     - 67 (2 dummy strips)
+     - 20 MOS, 33 passives
    * - sw_latch
      - 18.7 by 32.2
      - 39
      - 39
      - 39
    * - sw_bias
-     - 60.7 by 81.5
-     - 39
-     - 51
-     - 21 MOS, 18 strips
+     - 62.9 by 85.0
+     - 48
+     - 60
+     - 30 MOS, 18 strips
+
+The power-down switches (nine in sw_bias, the pull-down on first in sw_opamp and the out to vref gate with its
+inverter in sw_dcfb) are placed outside the matched rows, and each of the three blocks has pd as a pin at its
+edge.
 
 Sign-off
 --------
@@ -188,6 +247,12 @@ KLayout's deck and in Magic's full rules, an LVS match, and one row on the block
 These figures are from ``signoff run`` on each configuration on 2026-12-23, which ended SIGNOFF PASS for every
 block in 6 to 22 s. Antenna rules, electromigration and IR drop were not checked, and no block row has mismatch
 samples.
+
+The macro has its own configuration, signoff/spelt_whip_macro.toml, at the same three corners. It requires zero
+DRC errors, an LVS match against spice/spelt_whip.spice, a LEF abstract that passes the lef check, and two rows
+on the extracted macro: the gain from the whip EMF at 1 MHz and the input noise at 10 MHz.
+
+MACRO_TABLE
 
 A planted layout fault (tests/faults/pair_drain_swapped.patch) moves the drains of one quarter of the upper pair
 row to foldn, and LVS must catch it. The start-up and Cf faults of the whole-circuit configuration patch the

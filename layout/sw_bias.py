@@ -23,7 +23,8 @@ TAP = 0.34
 TRACK = 0.5
 TRUNK_PITCH, TRUNK_WIDTH = 1.1, 0.6
 # vss and vdd take the two outer trunks, which the taps reach under every other trunk
-PORTS = ["vss", "vdd", "nbias", "ncas", "pbias", "pcas"]
+PORTS = ["vss", "vdd", "nbias", "ncas", "pbias", "pcas", "pd"]
+SWITCH_W, SWITCH_L = 0.42, 0.5
 
 top = Cell("sw_bias")
 merged = {name: db.Region() for name in ("nsdm", "psdm", "lvtn", "nwell")}
@@ -96,6 +97,9 @@ ROWS = [
     dict(type="n", islands=[
         mos(["nbias", None, "vss", None, "pbias"], ["ncas", "nbias", "nbias", "ncas"], [0.5, 1, 1, 0.5], 2),
         mos(["ncas", "ncas_src"], ["ncas"], 0.5, 1),
+        mos(["core_n", "vss", "start"], ["pd", "pd"], SWITCH_L, SWITCH_W),
+        mos(["nbias", "vss", "ncas"], ["pd", "pd"], SWITCH_L, SWITCH_W),
+        mos(["pd_b", "vss"], ["pd"], SWITCH_L, SWITCH_W),
         mos(["core_p", "core_n"], ["start"], 1, 1, startup=True)]),
     dict(type="p", dummies=True, islands=[
         mos(["vdd", "nbias", "vdd", "ncas"], ["core_p"] * 3, 2, 4),
@@ -105,6 +109,8 @@ ROWS = [
         mos(["vdd", None, "pbias"], ["pbias", "pcas"], [1, 0.5], 4, lvt=True),
         mos(["vdd", "pcas_src"], ["pcas"], 1.2, 1, lvt=True),
         mos(["pcas_src", "pcas"], ["pcas"], 0.5, 2, lvt=True),
+        mos(["core_p", "vdd", "pbias"], ["pd_b", "pd_b"], SWITCH_L, SWITCH_W),
+        mos(["pcas", "vdd", "pd_b"], ["pd_b", "pd"], SWITCH_L, SWITCH_W),
         chain("vdd", "start", "vss")]),
 ]
 

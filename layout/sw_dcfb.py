@@ -149,7 +149,10 @@ YN = L[1] + 5.0 + TRACK
 YP = YN + 6.7
 U = {1: YP + 5.0 + TRACK, 2: YP + 5.0 + 2 * TRACK, 3: YP + 5.0 + 3 * TRACK}
 WELL_TAP_Y = U[3] + 0.8
-GATE_TRACKS = {"zero": 1.3, "trim_b": 1.9, "decide": 2.5, "decide_b": 4.3, "trim": 4.9, "zero_b": 5.5}
+# pd and pd_b share the heights of trim_b and decide_b, to the right of where those end
+GATE_TRACKS = {"zero": 1.3, "trim_b": 1.9, "decide": 2.5, "decide_b": 4.3, "trim": 4.9, "zero_b": 5.5,
+               "pd": 1.9, "pd_b": 4.3}
+PINNED = ("trim", "zero", "pd")
 LOW, HIGH = YN + 3.1, YN + 3.7
 channel, lower, upper = {}, {}, {}
 
@@ -264,7 +267,13 @@ reset_right = switch("p", reset_gate_x, 2.0, 0.35, 1, [("reset", 2), ("out", 1)]
 right = inverter(right + 1.0, 0.42, 1.0, ("trim", "trim_b"), LOW, LOW)
 right = nor(right + 0.7, LOW, HIGH)
 right = inverter(right + 0.7, 0.84, 2.0, ("decide", "decide_b"), HIGH, HIGH)
-inverter(right + 0.7, 0.42, 1.0, ("zero", "zero_b"), LOW, HIGH)
+right = inverter(right + 0.7, 0.42, 1.0, ("zero", "zero_b"), LOW, HIGH)
+right = inverter(right + 0.7, 0.42, 1.0, ("pd", "pd_b"), LOW, HIGH)
+
+# power-down gate, out to vref
+down_x = right + 0.9
+switch("n", down_x, 1.0, 0.15, 1, [("vref", 2), ("out", 1)], "pd", lvt=False)
+switch("p", down_x, 2.0, 0.35, 1, [("vref", 2), ("out", 1)], "pd_b")
 
 # channel: one met2 track for each gate net, with met1 risers from the pads
 for net, offset in GATE_TRACKS.items():
@@ -273,9 +282,9 @@ for net, offset in GATE_TRACKS.items():
     for x, pad_y in channel[net]:
         rect("met1", x - 0.13, min(pad_y, y) - 0.16, x + 0.13, max(pad_y, y) + 0.16)
         via1(x, y)
-    end = right_edge if net in ("trim", "zero") else max(xs) + 0.2
+    end = right_edge if net in PINNED else max(xs) + 0.2
     rect("met2", min(xs) - 0.2, y - 0.15, end, y + 0.15)
-    if net in ("trim", "zero"):
+    if net in PINNED:
         pin("met2", net, right_edge - 0.8, y - 0.15, right_edge, y + 0.15)
 
 # source and drain tracks, and the met3 trunks that join them

@@ -19,6 +19,7 @@ DEVICES = {
 }
 CAP = dict(w=59, l=59)
 RESISTOR = dict(w=1, l=3)
+PULLDOWN = dict(w=0.42, l=0.5)
 
 # placement, in um
 ISLAND_GAP = 0.6
@@ -35,7 +36,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
     "met3_label": (70, 5), "met3_pin": (70, 16),
 }
-PORTS = ["vdd", "vss", "inp", "inn", "out", "nbias", "ncas", "pbias", "pcas", "foldp", "foldn"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "nbias", "ncas", "pbias", "pcas", "foldp", "foldn", "pd"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -360,6 +361,33 @@ for number in range(int((CAP["w"] - 1.0) // 1.0) + 1):
     row_of("via3", cap_y + 0.5 + 0.1 + number * 1.0, cap_x, cap_x + CAP["w"], 0.2, 0.8, 0.4)
 comp = resistor_ends["comp"]
 rect("met3", resistor_x + rw / 2 - 0.3, comp - 0.3, cap_x, comp + 0.3)
+
+
+# power-down pull-down on first, right of the Miller resistor, its gate in met2 down to the pd pin
+pw, pl = PULLDOWN["w"], PULLDOWN["l"]
+down_x, down_y = resistor_x + rw + 1.2, resistor_ends["first"] - pw / 2
+drain_x, source_x, gate_x, middle = down_x + SD / 2, down_x + SD * 1.5 + pl, down_x + SD, down_y + pw / 2
+rect("diff", down_x, down_y, down_x + 2 * SD + pl, down_y + pw)
+rect("nsdm", down_x - 0.125, down_y - 0.125, down_x + 2 * SD + pl + 0.125, down_y + pw + 0.125)
+for x in (drain_x, source_x):
+    square("licon", x, middle, CONTACT)
+    square("mcon", x, middle, 0.17)
+    rect("li", x - CONTACT / 2, down_y + 0.04, x + CONTACT / 2, down_y + pw - 0.04)
+rail_y = min((tap["y"] for tap in taps if tap["type"] == "n"), key=lambda y: abs(y - down_y))
+rect("met1", resistor_x + rw / 2, middle - 0.145, drain_x + 0.13, middle + 0.145)
+rect("met1", source_x - 0.13, rail_y - 0.2, source_x + 0.13, middle + 0.145)
+rect("met1", rows["mirror"]["width"] - 0.1, rail_y - 0.2, source_x + 0.13, rail_y + 0.2)
+pad_x, pad_y, edge = gate_x - 0.05, down_y - 0.51, cap_y - 0.2
+rect("poly", gate_x, pad_y - 0.2, gate_x + pl, down_y + pw + 0.13)
+rect("poly", pad_x - 0.25, pad_y - 0.2, gate_x + pl, pad_y + 0.2)
+rect("li", pad_x - 0.085, pad_y - 0.165, pad_x + 0.085, pad_y + 0.165)
+for layer, size in (("licon", CONTACT), ("npc", 0.37), ("mcon", 0.17), ("met1", 0.32), ("via1", 0.15)):
+    square(layer, pad_x, pad_y, size)
+rect("met2", pad_x - 0.15, edge, pad_x + 0.15, pad_y + 0.16)
+square("via2", pad_x, edge + 0.5, 0.2)
+for layer in ("met3", "met3_pin"):
+    rect(layer, pad_x - 0.25, edge, pad_x + 0.25, edge + 1.0)
+top.shapes(index["met3_label"]).insert(db.Text("pd", db.Trans(db.Point(nm(pad_x), nm(edge + 0.5)))))
 
 
 # trunks

@@ -68,7 +68,7 @@ def deck(title, header, netlist, body, extra=(), point=SEARCH_POINT):
     """A deck at the header's corner, moved to point (temperature, supply) unless point is None."""
     moved = [f".temp {point[0]}", f".param vdd={point[1]}"] if point else []
     lines = [f"* {title}", f'.include "{header}"', *moved, *extra,
-             f'.include "{netlist}"', f'.include "{ROOT}/spice/spelt_whip.spice"', body, ".end", ""]
+             f'.include "{netlist}"', f'.include "{ROOT}/bench/wiring.inc"', body, ".end", ""]
     return "\n".join(lines)
 
 

@@ -17,3 +17,17 @@ crossings: build/trim_search.vvp
 .PHONY: headroom
 headroom:
 	$(SIGNOFF) sim crossings/spelt_whip_crossings.toml headroom --schematic --samples 0
+
+# Supply rejection and start-up supply for the datasheet, at the four corners, outside CI
+INTEGRATION_CORNERS := tt ss_hot ss_cold ff_cold
+INTEGRATION_BENCHES := psrr start_supply
+
+.PHONY: integration
+integration:
+	@mkdir -p build/integration
+	@status=0; for corner in $(INTEGRATION_CORNERS); do for bench in $(INTEGRATION_BENCHES); do \
+	  $(SIGNOFF) sim crossings/spelt_whip_crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/integration/$${bench}_$$corner.log 2>&1 || status=1; \
+	done; done; \
+	grep -h -E '^[a-z_]+ [a-z_]+: [a-z0-9_]+=' build/integration/*.log | sort > build/integration/summary.txt; \
+	cat build/integration/summary.txt; exit $$status

@@ -7,7 +7,15 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r $< -rd output=$@
 
-.PHONY: gds merged
+# The assembled macro and its LEF abstract, from one script over the five blocks' GDS
+BLOCKS := sw_opamp sw_bias sw_dcfb sw_trimdac sw_latch
+build/gds/spelt_whip.gds build/lef/spelt_whip.lef &: layout/spelt_whip.py layout/sky130.py $(BLOCKS:%=build/gds/%.gds)
+	@mkdir -p build/gds build/lef
+	$(KLAYOUT) -zz -r $< -rd output=build/gds/spelt_whip.gds -rd lef=build/lef/spelt_whip.lef
+
+.PHONY: gds merged macro
+macro: build/gds/spelt_whip.gds
+
 gds: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/gds/$(cell).gds))
 
 # Magic's extraction with the parallel fingers merged, for the whole-circuit benches
@@ -19,8 +27,8 @@ merged: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/merged/
 
 # pictures of the layouts for doc/, made by scripts/layout_png.py and committed
 .PHONY: layout-png
-layout-png: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
-	for cell in $(DRAWN); do test -f layout/$$cell.py || continue; $(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png; done
+layout-png: $(foreach cell,$(DRAWN),build/gds/$(cell).gds) build/gds/spelt_whip.gds
+	for cell in $(DRAWN) spelt_whip; do test -f layout/$$cell.py || continue; $(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png; done
 
 # datasheet plots from the ac, noise and dac benches at every corner
 .PHONY: plots

@@ -1,6 +1,6 @@
 * sw_dcfb: signal and DC feedback around sw_opamp, trim gates and the vref reservoir
 
-.subckt sw_dcfb vdd vss out inn vref trim zero
+.subckt sw_dcfb vdd vss out inn vref trim zero pd
 
 * signal feedback, 4.02 pF with routing
 * One square keeps the gain on the MIM's own spread. At 44.6 um the drawn block's 10 fF of out to inn wiring
@@ -33,6 +33,11 @@ xnrs out zero reset vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xprs out zero_b reset vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrrs reset inn vss sky130_fd_pr__res_high_po w=1 l=30
 
+* power-down gate, out to vref while pd is high
+* The op-amp is off then, so the gate only carries leakage and out stays within a few mV of vref.
+xnpd out pd vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppd out pd_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * vref reservoir, 20 pF
 xcv1 vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcv2 vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -44,6 +49,8 @@ xnit trim_b trim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xpit trim_b trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xniz zero_b zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpiz zero_b zero vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnip pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpip pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decide = trim and not zero, as a NOR of trim_b and zero
 xnd1 decide trim_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,6 +1,6 @@
 * sw_opamp: folded-cascode LVT input stage and Miller-compensated class-A second stage
 
-.subckt sw_opamp vdd vss inp inn out nbias ncas pbias pcas foldp foldn
+.subckt sw_opamp vdd vss inp inn out nbias ncas pbias pcas foldp foldn pd
 
 * input pair
 * 100 um2 each for matching and 1/f, L 0.5 keeps Cgs on inn inside the 2 pF budget
@@ -32,5 +32,9 @@ xmp5 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=60 ad=87 as=87 p
 * Miller compensation
 xcc out comp sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 xrz comp first sky130_fd_pr__res_generic_po w=1 l=3
+
+* power-down pull-down
+* It holds xmn5 off, so out is left to the power-down gate in sw_dcfb.
+xnpd first pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sw_opamp

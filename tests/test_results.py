@@ -1,8 +1,6 @@
 """Tests of scripts/results.py on a small report written here."""
 
 import json
-import os
-import shutil
 from pathlib import Path
 
 import pytest

@@ -5,7 +5,8 @@ The whip is a voltage source behind 8 pF and drives the inverting input of an op
 signal feedback is a 4 pF MIM capacitor, so the gain is -Ca/Cf = -2 (6 dB) from 150 kHz to 30 MHz, and the
 lossless feedback adds no noise of its own. A megohm path holds the output at a mid-supply reference. The
 output drives a current-switching mixer DC-coupled, so the input offset is trimmed once in production by a
-6-bit current DAC, with the amplifier in trim mode acting as its own comparator.
+6-bit current DAC, with the amplifier in trim mode acting as its own comparator. Between listening periods pd
+switches the macro off, holding out at vref, and the code stays on its pins.
 
 ```
                           Cf 4 pF MIM
@@ -85,12 +86,14 @@ corner by corner are in doc/margins.rst. The clean-clone `.ci/run` took 15 minut
 | sw_dcfb | spice/sw_dcfb.spice, layout/sw_dcfb.py | Cf, Rf and the trim gates, vref reservoir |
 | sw_trimdac | spice/sw_trimdac.spice, layout/sw_trimdac.py | 6-bit offset-binary current steering into the folding nodes |
 | sw_latch | spice/sw_latch.spice, layout/sw_latch.py | StrongARM comparator with NAND SR latch |
+| spelt_whip | spice/spelt_whip.spice, layout/spelt_whip.py | The assembled macro: the five blocks placed and wired, with its LEF abstract |
 | trim_search | rtl/trim_search.sv, flow/ | Binary search with a settle count per bit, code register, load |
 | model | model/spelt_whip_model.sv | Real-number model: gain, one pole, saturation, offset against code |
 
 The configurations are signoff/spelt_whip.toml (every locked row, kind models, all five blocks from their
-extracted layouts) and one configuration of kind analog for each drawn block (DRC, LVS and one row on the block
-alone). The documents are in doc/: the datasheet, the production trim procedure, the layouts, the design review,
+extracted layouts), one configuration of kind analog for each drawn block (DRC, LVS and one row on the block
+alone), and signoff/spelt_whip_macro.toml for the assembled macro (DRC, LVS, the LEF abstract, and the gain and
+noise on its extraction). A pin pd powers the macro down (doc/datasheet.rst). The documents are in doc/: the datasheet, the production trim procedure, the layouts, the design review,
 the crossings of the ranges, the margins, the gain window and the design failures met on the way.
 
 ## Tools
@@ -106,9 +109,11 @@ that everything that failed is listed in signoff/pending.
     make test       # builds the logic and the layouts, runs the logic testbench and the pytest tests,
                     # then signoff run on each configuration in signoff/
     make gds        # the layouts of the five blocks, into build/gds/
+    make macro      # the assembled macro and its LEF, into build/gds/ and build/lef/
     make merged     # their extractions with the fingers merged, into build/merged/
     make crossings  # the block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
     make headroom   # the op-amp's headroom on the schematic, outside CI (doc/margins.rst)
+    make integration # supply rejection and start-up supply at the four corners, outside CI (doc/datasheet.rst)
     make plots      # the datasheet's plots (needs matplotlib)
     make layout-png # the pictures of the layouts in doc/
 
