@@ -291,21 +291,21 @@ scripts/results.py from the run's report.
      - missed, pending
    * - function_offset_typical
      - at most 0.8
-     - 0.004084
+     - 0.00411
      - mV
      - tt
      - met
    * - function_offset_corners
      - at most 0.8
-     - 0.0523
+     - 0.05221
      - mV
      - ss_cold
      - met
    * - offset_trimmed
      - at most 0.8
-     - 0.5759
+     - 0.4828
      - mV
-     - ss_hot sample 5
+     - ss_hot sample 18
      - met
    * - trim_search
      - at least 1
@@ -315,9 +315,9 @@ scripts/results.py from the run's report.
      - met
    * - offset_drift
      - at most 2
-     - 0.6815
+     - 0.9242
      - mV
-     - tt sample 15
+     - ff_cold sample 1
      - met
    * - trim_range_pos
      - at least 12
@@ -333,13 +333,13 @@ scripts/results.py from the run's report.
      - met
    * - dac_monotonic
      - at least 0
-     - 0.7541
+     - 0.776
      - LSB
-     - tt sample 14
+     - tt sample 7
      - met
    * - offset_untrimmed_sigma
      - at most 3
-     - 0.8756
+     - 0.8879
      - mV
      - tt, sigma of 20 samples
      - met (stretch)
@@ -351,7 +351,7 @@ scripts/results.py from the run's report.
      - missed, pending
    * - flatness
      - at most 1
-     - 0.4605
+     - 0.4615
      - dB
      - ff_cold
      - met
@@ -369,19 +369,19 @@ scripts/results.py from the run's report.
      - met (stretch)
    * - phase_margin
      - at least 55
-     - 78.93
+     - 78.92
      - deg
      - ff_cold
      - met
    * - startup
      - at most 5
-     - 1.474
+     - 1.51
      - us
      - ss_cold
      - met
    * - noise_10mhz
      - at most 10
-     - 7.379
+     - 7.38
      - nV/rtHz
      - ss_hot
      - met
@@ -393,13 +393,13 @@ scripts/results.py from the run's report.
      - met
    * - power
      - at most 9.5
-     - 6.683
+     - 6.681
      - mW
      - tt
      - met
    * - model_gain_10mhz
      - at most 0.5
-     - 0.04
+     - 0.0396
      - dB
      - ss_cold
      - met
@@ -435,7 +435,7 @@ scripts/results.py from the run's report.
      - met
    * - trim_decide (own)
      - at most 1.5
-     - 0.5709
+     - 0.5731
      - us
      - ss_cold
      - met
@@ -447,19 +447,19 @@ scripts/results.py from the run's report.
      - met
    * - trim_shift (own)
      - at least 0.4, at most 0.6
-     - 0.4762
+     - 0.4754
      - LSB
      - ss_cold
      - met
    * - follower_phase_margin (own)
      - at least 55
-     - 78.93
+     - 78.92
      - deg
      - ff_cold
      - met
    * - trim_residual (own)
      - at most 1
-     - 0.8199
+     - 0.82
      - share
      - ss_hot
      - met
@@ -481,13 +481,24 @@ scripts/results.py from the run's report.
      - dBc
      - ss_hot
      - met
+   * - pd_current (own)
+     - at most 2
+     - 0.3178
+     - uA
+     - ff_cold
+     - met
+   * - wakeup (own)
+     - at most 50
+     - 30.16
+     - us
+     - ss_hot
+     - met
 
 Plots
 -----
 
 The plots are made by ``make plots`` (scripts/plots.py) from records written by the ac, noise and dac benches
-of ``signoff sim`` at the four corners, with sw_opamp and sw_trimdac extracted, on 2026-12-22. They were not
-made again after the other three blocks were drawn.
+of ``signoff sim`` at the four corners, with all five blocks extracted, on 2026-12-23.
 
 .. image:: plot_gain.png
 .. image:: plot_noise.png

@@ -59,7 +59,8 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
        after the search, the whole run takes 28.5 s of CPU (10,801 accepted time points, 1,268 equations, 17.8 s
        of it in the matrix load) and the drift run 32 s (29.2 s search, 2.7 s hold), each on one thread with
        ngspice's ``rusage all`` on the decks of the signoff run of 2026-12-23. That signoff run of
-       spelt_whip.toml took 12 minutes 56 s on 8 cores, and the whole clean-clone .ci/run 15 minutes 18 s, against 43 minutes before.
+       spelt_whip.toml took 12 minutes 56 s on 8 cores, and the whole clean-clone .ci/run 15 minutes 18 s, against 43 minutes before. With power-down and the
+       assembled macro's configuration added, the clean-clone .ci/run of b306c44 took 14 minutes 14 s.
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low

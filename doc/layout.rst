@@ -252,7 +252,28 @@ The macro has its own configuration, signoff/spelt_whip_macro.toml, at the same 
 DRC errors, an LVS match against spice/spelt_whip.spice, a LEF abstract that passes the lef check, and two rows
 on the extracted macro: the gain from the whip EMF at 1 MHz and the input noise at 10 MHz.
 
-MACRO_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_cold
+   * - macro_gain_1mhz (dB)
+     - 5 to 7
+     - 6.000
+     - 5.022
+     - 7.041, missed
+   * - macro_noise_10mhz (nV/rtHz)
+     - at most 10
+     - 5.67
+     - 5.38
+     - 4.38
+
+These are from the clean-clone CI run of b306c44 on 2026-12-23, which ended SIGNOFF OPEN for the macro with
+macro_gain_1mhz in signoff/pending. It misses at ff_cold for the same MIM spread as the whole circuit's gain rows
+(doc/gain_window.rst).
 
 A planted layout fault (tests/faults/pair_drain_swapped.patch) moves the drains of one quarter of the upper pair
 row to foldn, and LVS must catch it. The start-up and Cf faults of the whole-circuit configuration patch the

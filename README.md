@@ -40,42 +40,46 @@ Each drawn block also passes DRC, LVS and a row of its own (doc/layout.rst).
 |---|---|---|---|---|---|
 | function_gain_typical | at least 5, at most 7 | 5.992 | dB | tt | met |
 | function_gain_corners | at least 5, at most 7 | 7.031 | dB | ff_cold | missed, pending |
-| function_offset_typical | at most 0.8 | 0.004084 | mV | tt | met |
-| function_offset_corners | at most 0.8 | 0.0523 | mV | ss_cold | met |
-| offset_trimmed | at most 0.8 | 0.5759 | mV | ss_hot sample 5 | met |
+| function_offset_typical | at most 0.8 | 0.00411 | mV | tt | met |
+| function_offset_corners | at most 0.8 | 0.05221 | mV | ss_cold | met |
+| offset_trimmed | at most 0.8 | 0.4828 | mV | ss_hot sample 18 | met |
 | trim_search | at least 1 | 1 | pass | tt sample 1 | met |
-| offset_drift | at most 2 | 0.6815 | mV | tt sample 15 | met |
+| offset_drift | at most 2 | 0.9242 | mV | ff_cold sample 1 | met |
 | trim_range_pos | at least 12 | 13.86 | mV | ss_cold | met |
 | trim_range_neg | at least 12 | 14.08 | mV | ss_cold | met |
-| dac_monotonic | at least 0 | 0.7541 | LSB | tt sample 14 | met |
-| offset_untrimmed_sigma | at most 3 | 0.8756 | mV | tt, sigma of 20 samples | met (stretch) |
+| dac_monotonic | at least 0 | 0.776 | LSB | tt sample 7 | met |
+| offset_untrimmed_sigma | at most 3 | 0.8879 | mV | tt, sigma of 20 samples | met (stretch) |
 | gain_1mhz | at least 5, at most 7 | 7.039 | dB | ff_cold | missed, pending |
-| flatness | at most 1 | 0.4605 | dB | ff_cold | met |
+| flatness | at most 1 | 0.4615 | dB | ff_cold | met |
 | rolloff_30mhz | at least -3 | -1.362 | dB | ss_hot | met |
 | bandwidth | at least 45 | 51.98 | MHz | ss_hot | met (stretch) |
-| phase_margin | at least 55 | 78.93 | deg | ff_cold | met |
-| startup | at most 5 | 1.474 | us | ss_cold | met |
-| noise_10mhz | at most 10 | 7.379 | nV/rtHz | ss_hot | met |
+| phase_margin | at least 55 | 78.92 | deg | ff_cold | met |
+| startup | at most 5 | 1.51 | us | ss_cold | met |
+| noise_10mhz | at most 10 | 7.38 | nV/rtHz | ss_hot | met |
 | im3 | at most -50 | -73.56 | dBc | ss_cold | met |
-| power | at most 9.5 | 6.683 | mW | tt | met |
-| model_gain_10mhz | at most 0.5 | 0.04 | dB | ss_cold | met |
+| power | at most 9.5 | 6.681 | mW | tt | met |
+| model_gain_10mhz | at most 0.5 | 0.0396 | dB | ss_cold | met |
 | logic_bench | at most 0 | 0 | count | tt | met |
 | logic_reset | at most 0 | 0 | count | tt | met |
 | flow_violations | at most 0 | 0 | count | tt | met |
 | flow_setup_slack | at least 0 | 5.511 | ns | tt | met |
 | flow_hold_slack | at least 0 | 0.1285 | ns | tt | met |
-| trim_decide (own) | at most 1.5 | 0.5709 | us | ss_cold | met |
+| trim_decide (own) | at most 1.5 | 0.5731 | us | ss_cold | met |
 | latch_decisions (own) | at most 0 | 0 | count | tt | met |
-| trim_shift (own) | at least 0.4, at most 0.6 | 0.4762 | LSB | ss_cold | met |
-| follower_phase_margin (own) | at least 55 | 78.93 | deg | ff_cold | met |
-| trim_residual (own) | at most 1 | 0.8199 | share | ss_hot | met |
+| trim_shift (own) | at least 0.4, at most 0.6 | 0.4754 | LSB | ss_cold | met |
+| follower_phase_margin (own) | at least 55 | 78.92 | deg | ff_cold | met |
+| trim_residual (own) | at most 1 | 0.82 | share | ss_hot | met |
 | lowband_shift (own) | at most 0.2 | 0.0028 | mV | ss_cold | met |
 | lowband_hd2 (own) | at most -60 | -103.2 | dBc | ss_hot | met |
 | lowband_hd3 (own) | at most -60 | -112.5 | dBc | ss_hot | met |
+| pd_current (own) | at most 2 | 0.3178 | uA | ff_cold | met |
+| wakeup (own) | at most 50 | 30.16 | us | ss_hot | met |
 
 The gain rows miss at ff_cold because cap_mim_m3_1 spreads 2.02 dB over its corners against the 2.0 dB window.
 Three attempts are recorded in doc/gain_window.rst, and both rows stay in signoff/pending. The worst margins
-corner by corner are in doc/margins.rst. The clean-clone `.ci/run` took 15 minutes 18 s on 8 cores.
+corner by corner are in doc/margins.rst. The clean-clone `.ci/run` took 14 minutes 14 s on 8 cores. The
+assembled macro's own configuration gives 6.000, 5.022 and 7.041 dB at 1 MHz at tt, ss_cold and ff_cold (the last pending for the same
+spread) and at most 5.67 nV/rtHz at 10 MHz.
 
 ## Blocks
 
