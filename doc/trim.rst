@@ -44,8 +44,8 @@ Pins
 Step by step
 ------------
 
-1. Apply 1.8 V at 27 C, with the whip input (or its 8 pF stand-in) at rest and the mixer load connected. The
-   bias starts within 5 us of the supply ramp.
+1. Apply 1.8 V at 27 C with pd low, the whip input (or its 8 pF stand-in) at rest and the mixer load
+   connected. The bias starts within 5 us of the supply ramp.
 2. Hold rst_n low for at least one clk period, then release it. code reads 100000 and done is low.
 3. Run clk at 1 MHz (a 50% duty cycle with edges of a few ns is fine).
 4. Raise start for one rising clk edge. trim and zero go high and the search begins with the centre code.
@@ -55,15 +55,17 @@ Step by step
    done rises 26 periods after the start edge (26 us at 1 MHz).
 6. Read code[5:0] once done is high and store it in the tester's non-volatile memory for the part. start and load
    are ignored while the search runs.
-7. To check the result, wait at least 40 us after done and measure out against vref. It should be within
-   0.8 mV. Within the first 40 us the Rf Cf time constant can still show the last decision.
+7. To check the result, wait at least 20 us after done and measure out against vref. It should be within
+   0.8 mV. Within the first 20 us the Rf Cf time constant can still show the last decision (the whole bench
+   reads the offset 20 and 30 us after done).
 
 In the field
 ------------
 
 After power-up and reset, put the stored code on code_in and raise load for one rising clk edge. code takes the
 stored value and done rises. The clock can then stop. The code register holds its value until the next reset,
-load or start.
+load or start. Power-down (pd high) leaves the code on the pins, so the receiver does not load it again when pd
+falls, and the output is back within 0.8 mV of its offset at most 30.2 us later (doc/datasheet.rst).
 
 Rail codes
 ----------
