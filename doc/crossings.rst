@@ -105,3 +105,45 @@ which has the low MIM corner of ff_cold and misses for the same reason (the 2.03
 Note that the trim range reaches 24.6 mV at ss_passives_low, above the 20 mV that the plan budgeted at 85 C.
 No row bounds it from above, and the wider range costs only resolution there (an LSB of 0.77 mV, so the
 trimmed residual can reach 0.38 mV plus the other errors).
+
+Power-down and the low band at the crossings
+--------------------------------------------
+
+The powerdown and lowband benches were added after that run, so they were run at the four crossings on
+2026-12-23 with all five blocks extracted (``signoff sim crossings/spelt_whip_crossings.toml BENCH --corner C
+--samples 0``). Every row is met there. The power-down current is highest at ff_hot_low, where leakage is
+largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_hot_low
+     - ss_cold_high
+     - ss_passives_low
+     - ff_passives_high
+   * - pd_current (uA)
+     - 1.26
+     - 0.26
+     - 0.13
+     - 0.32
+   * - wakeup (us)
+     - 24.4
+     - 21.1
+     - 16.3
+     - 30.7
+   * - lowband_shift (mV)
+     - 0.0006
+     - 0.0002
+     - 0.0011
+     - 0.0017
+   * - lowband_hd2 (dBc)
+     - -104.6
+     - -117.6
+     - -96.6
+     - -106.6
+   * - lowband_hd3 (dBc)
+     - -117.9
+     - -131.7
+     - -109.1
+     - -111.5
