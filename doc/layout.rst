@@ -162,7 +162,9 @@ configuration (signoff/spelt_whip.toml) takes the same extraction with the paral
 into one multi-finger instance and the shorted dummies dropped, by scripts/merge_fingers.py, which the sign-off
 matches against the schematic. The merge keeps each finger's width (the models bin on w/nf), sums the junction
 areas and perimeters by terminal, and keeps every capacitor and resistor. With capacitance only, every finger of
-a device sits on the same four nets, so the merged netlist is the same circuit. Mismatch in the kit scales with
+a device sits on the same four nets, so the merged netlist is the same circuit. When only sw_opamp and sw_trimdac were drawn,
+one whole run at tt (``signoff sim signoff/spelt_whip.toml whole --corner tt --samples 0``) gave a gain of
+5.9922 dB on both the merged and the unmerged extraction, and trimmed offsets of 2.9 and 1.3 uV. Mismatch in the kit scales with
 the summed area, as it does for separate fingers.
 
 .. list-table::
