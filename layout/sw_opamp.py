@@ -1,5 +1,11 @@
 # sw_opamp layout, drawn from sky130 layers with klayout.db
+import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sky130  # noqa: E402
 
 # total W, L and finger width in um, as in spice/sw_opamp.spice
 DEVICES = {
@@ -28,14 +34,7 @@ CAP_GAP = 3.0
 TRUNK_PITCH = 1.6
 TRUNK_WIDTH = {"vdd": 2.0, "vss": 2.0, "out": 1.2, "tail": 1.0, "foldp": 1.0, "foldn": 1.0}
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "met3_label": (70, 5), "met3_pin": (70, 16),
-}
+LAYERS = dict(sky130.LAYERS, met3_label=sky130.LABELS["met3"], met3_pin=sky130.PINS["met3"])
 PORTS = ["vdd", "vss", "inp", "inn", "out", "nbias", "ncas", "pbias", "pcas", "foldp", "foldn", "pd"]
 
 layout = db.Layout()

@@ -57,14 +57,20 @@ def amplitude(samples, cycles):
     return 2 * math.hypot(real, imag) / count
 
 
-def tone(times, values, frequency, start, stop, count=4096):
-    """Peak amplitude at frequency over the window, which must hold a whole number of its cycles."""
-    cycles = frequency * (stop - start)
+def whole_cycles(frequency, span, count):
+    """The number of cycles that frequency makes in span, which must be whole and below count's Nyquist limit."""
+    cycles = frequency * span
     if abs(cycles - round(cycles)) > 1e-6 * max(1, cycles) or round(cycles) < 1:
         raise BadRecord(f"{frequency:g} Hz makes {cycles:g} cycles in the window, not a whole number")
     if round(cycles) >= count / 2:
         raise BadRecord(f"{frequency:g} Hz is above the Nyquist frequency of {count} samples")
-    return amplitude(resample(times, values, start, stop, count), round(cycles))
+    return round(cycles)
+
+
+def tone(times, values, frequency, start, stop, count=4096):
+    """Peak amplitude at frequency over the window, which must hold a whole number of its cycles."""
+    cycles = whole_cycles(frequency, stop - start, count)
+    return amplitude(resample(times, values, start, stop, count), cycles)
 
 
 def im3_dbc(times, values, low, high, start, stop, count=8192):
@@ -73,12 +79,7 @@ def im3_dbc(times, values, low, high, start, stop, count=8192):
     span = stop - start
 
     def at(frequency):
-        cycles = frequency * span
-        if abs(cycles - round(cycles)) > 1e-6 * cycles:
-            raise BadRecord(f"{frequency:g} Hz makes {cycles:g} cycles in the window, not a whole number")
-        if round(cycles) >= count / 2:
-            raise BadRecord(f"{frequency:g} Hz is above the Nyquist frequency of {count} samples")
-        return amplitude(samples, round(cycles))
+        return amplitude(samples, whole_cycles(frequency, span, count))
 
     tones = min(at(low), at(high))
     products = max(at(2 * low - high), at(2 * high - low))
@@ -102,15 +103,12 @@ def mean(samples):
 def lowband(times, values, frequency, quiet_start, quiet_stop, start, stop, count=4096):
     """Shift of the mean from the quiet window to the tone window, in the record's unit, and HD2, HD3 in dBc."""
     quiet = mean(resample(times, values, quiet_start, quiet_stop, count))
-    cycles = frequency * (stop - start)
-    if abs(cycles - round(cycles)) > 1e-6 * max(1, cycles) or round(cycles) < 1:
-        raise BadRecord(f"{frequency:g} Hz makes {cycles:g} cycles in the window, not a whole number")
+    cycles = whole_cycles(frequency, stop - start, count)
     samples = resample(times, values, start, stop, count)
-    fundamental = amplitude(samples, round(cycles))
+    fundamental = amplitude(samples, cycles)
     if fundamental <= 0:
         raise BadRecord("the tone is absent")
-    harmonics = [20 * math.log10(max(amplitude(samples, order * round(cycles)), 1e-30) / fundamental)
-                 for order in (2, 3)]
+    harmonics = [20 * math.log10(max(amplitude(samples, order * cycles), 1e-30) / fundamental) for order in (2, 3)]
     return mean(samples) - quiet, harmonics[0], harmonics[1]
 
 

@@ -8,8 +8,7 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -zz -r $< -rd output=$@
 
 # The assembled macro and its LEF abstract, from one script over the five blocks' GDS
-BLOCKS := sw_opamp sw_bias sw_dcfb sw_trimdac sw_latch
-build/gds/spelt_whip.gds build/lef/spelt_whip.lef &: layout/spelt_whip.py layout/sky130.py $(BLOCKS:%=build/gds/%.gds)
+build/gds/spelt_whip.gds build/lef/spelt_whip.lef &: layout/spelt_whip.py layout/sky130.py $(DRAWN:%=build/gds/%.gds)
 	@mkdir -p build/gds build/lef
 	$(KLAYOUT) -zz -r $< -rd output=build/gds/spelt_whip.gds -rd lef=build/lef/spelt_whip.lef
 
