@@ -158,3 +158,11 @@ fell back to a transient in which the 1 F capacitor held inn at 0 and out ended 
 did not help.
 Fix: the bench sets ``.option rshunt=1e12`` (1 Tohm from every node to ground), which leaves the gain unchanged to
 four digits and lets every corner converge.
+
+A new buffer changed every mismatch sample of the drift bench
+-------------------------------------------------------------
+The kit buffer added on dec went first in bench/trim_logic.inc, but not into bench/trim_hold.inc, so the search
+and the hold decks drew their mismatch in a different order. The drift command found the held offset at 27 C and
+1.8 V 0.78 mV away from the searched one in 59 of 60 runs and gave no figure.
+Fix: the buffer comes last in trim_logic and is repeated last in trim_hold, so both decks draw the same devices in
+the same order. drift at tt then gave all 20 samples, the worst 0.68 mV.
