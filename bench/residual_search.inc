@@ -16,7 +16,7 @@ rci2 ci2 0 1k
 rci1 ci1 0 1k
 rci0 ci0 0 1k
 
-xlogic vdd 0 clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero code5 code4 code3 code2 code1 code0 done trim_logic
+xlogic vdd 0 clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero code5 code4 code3 code2 code1 code0 done pd trim_logic
 
 .control
 save v(out) v(vref) v(done) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

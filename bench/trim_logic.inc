@@ -2,16 +2,18 @@
 
 * The bridges are referenced to ground, so vss must be the bench's ground. Icarus runs once for each
 * ngspice session, so a deck can hold one instance and one transient, and no reset or second run.
+* pd is the macro's own pd net and goes straight to the bridge, with no buffer, so that a mismatch sample
+* draws the same devices as before.
 
-.subckt trim_logic vdd vss clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero c5 c4 c3 c2 c1 c0 done
+.subckt trim_logic vdd vss clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero c5 c4 c3 c2 c1 c0 done pd
 
 * Inputs at half supply
-ainputs [clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec_in]
-+ [d_clk d_rst_n d_start d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec] trim_logic_in
+ainputs [clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec_in pd]
++ [d_clk d_rst_n d_start d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec d_pd] trim_logic_in
 .model trim_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Icarus takes the ports in declaration order, each vector MSB first
-alogic [d_clk d_rst_n d_start d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec]
+alogic [d_clk d_rst_n d_start d_load d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec d_pd]
 + [d_trim d_zero d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done] trim_logic_search
 .model trim_logic_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_search.vvp"] delay=300p
 

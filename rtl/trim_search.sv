@@ -2,17 +2,20 @@
 
 // Binary search for the offset trim code, in which the amplifier in trim mode is its own comparator.
 // For each bit from the MSB down, the trial code is applied with zero high for ZERO periods, so the
-// amplifier settles as a follower, and then with zero low for SETTLE periods, after which a high latch
-// decision clears the bit. Once bit 0 is decided, trim falls and zero stays high for DISCHARGE periods to
-// empty the feedback capacitor before done rises. In idle, load takes a stored code from code_in instead.
-module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter int DISCHARGE = 2)
-  (input logic clk, rst_n, start, load, input logic [5:0] code_in, input logic dec,
+// amplifier settles as a follower, then with zero low for SETTLE periods, after which a high latch decision
+// clears the bit, and DISCHARGE periods with zero high empty the feedback capacitor before done rises.
+// A search during which pd goes high is abandoned and starts again from the MSB WAKE periods after pd falls,
+// so no decision is taken while the amplifier wakes up. In idle, load takes a stored code from code_in instead.
+module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter int DISCHARGE = 2,
+                     parameter int WAKE = 64)
+  (input logic clk, rst_n, start, load, input logic [5:0] code_in, input logic dec, input logic pd,
    output logic trim, zero, output logic [5:0] code, output logic done);
 
-  localparam int LONGEST = ZERO > SETTLE ? (ZERO > DISCHARGE ? ZERO : DISCHARGE) : (SETTLE > DISCHARGE ? SETTLE : DISCHARGE);
+  localparam int STEP = ZERO > SETTLE ? (ZERO > DISCHARGE ? ZERO : DISCHARGE) : (SETTLE > DISCHARGE ? SETTLE : DISCHARGE);
+  localparam int LONGEST = WAKE > STEP ? WAKE : STEP;
   localparam int WIDTH = $clog2(LONGEST + 1);
 
-  typedef enum logic [1:0] {IDLE, FOLLOW, COMPARE, DISCHARGING} phase_t;
+  typedef enum logic [2:0] {IDLE, FOLLOW, COMPARE, DISCHARGING, WAKING} phase_t;
 
   phase_t phase;
   logic [WIDTH-1:0] count;
@@ -31,6 +34,16 @@ module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter
       trim <= 1'b0;
       zero <= 1'b0;
       done <= 1'b0;
+    end else if (pd && (phase != IDLE || start)) begin
+      // Power-down abandons a search, or holds back one being started, and the wait restarts on every edge
+      // until pd falls
+      phase <= WAKING;
+      count <= WIDTH'(WAKE - 1);
+      trial <= 6'b100000;
+      code <= 6'b100000;
+      trim <= 1'b0;
+      zero <= 1'b0;
+      done <= 1'b0;
     end else
       case (phase)
         IDLE:
@@ -45,6 +58,17 @@ module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter
           end else if (load) begin
             code <= code_in;
             done <= 1'b1;
+          end
+
+        // The output can swing for tens of microseconds after pd falls, so the search waits it out
+        WAKING:
+          if (count != 0)
+            count <= count - 1'b1;
+          else begin
+            phase <= FOLLOW;
+            count <= WIDTH'(ZERO - 1);
+            trim <= 1'b1;
+            zero <= 1'b1;
           end
 
         FOLLOW:

@@ -14,12 +14,18 @@ module trim_search_model_tb;
   // step may end on either side of it, so the code check accepts both codes there and the residual decides.
   localparam real BAND_V = 5.0e-6;
 
+  // The model has no pd, so the bench stands in for the macro while it is off and waking up. The output
+  // can sit on either side of vref for up to 50 us after pd falls, and the latch is taken to decide high
+  // all that time, which clears every bit decided then.
+  localparam int JUMP_PERIODS = 50;
+
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic start = 1'b0;
   logic load = 1'b0;
   logic [5:0] code_in = 6'b000000;
-  logic dec, trim, zero, done;
+  logic pd = 1'b0;
+  logic dec, latched, trim, zero, done;
   logic [5:0] code;
   real emf = 0.0;
   real offset = 0.0;
@@ -31,18 +37,30 @@ module trim_search_model_tb;
   int failed = 0;
   int cases = 0;
 
+  int jump_left = 0;
+
   trim_search dut (.*);
-  spelt_whip_model model (.*);
+  spelt_whip_model model (.*, .dec(latched));
 
   // Timing and model values as built
   int zero_periods = dut.ZERO;
   int bit_periods = dut.ZERO + dut.SETTLE;
   int search_periods = 6 * (dut.ZERO + dut.SETTLE) + dut.DISCHARGE;
+  int wake_periods = dut.WAKE;
   real lsb = model.LSB_V;
   real shift = model.SHIFT_LSB;
   real vos = model.VOS_V;
 
   always #(PERIOD / 2) clk = ~clk;
+
+  // Wake-up jump
+  always @(posedge clk)
+    if (pd)
+      jump_left <= JUMP_PERIODS;
+    else if (jump_left > 0)
+      jump_left <= jump_left - 1;
+
+  assign dec = pd || jump_left > 0 ? 1'b1 : latched;
 
   // Watchdog
   initial begin
@@ -89,8 +107,10 @@ module trim_search_model_tb;
     return untrimmed + lsb * (value - 31.5);
   endfunction
 
-  // One search, with start or load pulsed at chosen edges; negative means never
-  task automatic search(input real untrimmed, input int start_at = -1, input int load_at = -1);
+  // One search, with start or load pulsed at chosen edges and pd high for pd_periods edges from pd_at;
+  // negative means never
+  task automatic search(input real untrimmed, input int start_at = -1, input int load_at = -1,
+                        input int pd_at = -1, input int pd_periods = 0);
     real scale = code_scale(untrimmed);
     int raw = $rtoi($floor(scale));
     int expected = clamp(raw);
@@ -99,36 +119,48 @@ module trim_search_model_tb;
     int neighbour = clamp(fraction < 0.5 ? raw - 1 : raw + 1);
     real to_step = lsb * (fraction < 0.5 ? fraction : 1.0 - fraction);
     int finish = -1;
+    int restart = pd_at < 0 ? 0 : pd_at + pd_periods - 1 + wake_periods;
+    int active = -1;
     real residual;
     string label = $sformatf("search from %0.4f mV", untrimmed * 1.0e3);
     if (start_at >= 0)
       label = {label, $sformatf(" with start at period %0d", start_at)};
     if (load_at >= 0)
       label = {label, $sformatf(" with load at period %0d", load_at)};
+    if (pd_at >= 0)
+      label = {label, $sformatf(" with pd high from period %0d for %0d periods", pd_at, pd_periods)};
     cases++;
 
     offset = untrimmed - vos;
-    for (int n = 0; n <= search_periods + 2; n++) begin
+    for (int n = 0; n <= restart + search_periods + 2; n++) begin
       @(negedge clk);
       start = n == 0 || n == start_at;
       load = n == load_at;
       code_in = load ? ~6'(expected) : 6'b000000;
+      pd = n >= pd_at && n < pd_at + pd_periods;
       @(posedge clk);
       #1;
       if (done === 1'b1 && finish < 0)
         finish = n;
+      if (pd_at >= 0 && n >= pd_at && n < restart && (trim !== 1'b0 || zero !== 1'b0) && active < 0)
+        active = n;
     end
     start = 1'b0;
     load = 1'b0;
     code_in = 6'b000000;
+    pd = 1'b0;
+
+    if (pd_at >= 0)
+      check(active < 0, $sformatf("%s: trim or zero high at period %0d, before the search restarts at period %0d",
+                                  label, active, restart));
 
     repeat (NORMAL_PERIODS) @(posedge clk);
     #1;
     residual = out - vref;
 
-    check(finish == search_periods && trim === 1'b0 && zero === 1'b0,
+    check(finish == restart + search_periods && trim === 1'b0 && zero === 1'b0,
           $sformatf("%s: done after %0d periods with trim %b zero %b, expected %0d periods with both low",
-                    label, finish, trim, zero, search_periods));
+                    label, finish, trim, zero, restart + search_periods));
     check(code === 6'(expected) || (in_range && to_step < BAND_V && code === 6'(neighbour)),
           $sformatf("%s ends on code %0d, expected %0d", label, code, expected));
     if (in_range)
@@ -158,6 +190,22 @@ module trim_search_model_tb;
     check(magnitude(residual - normal_residual(untrimmed, value)) <= MARGIN_V,
           $sformatf("load of %b leaves %0.4f mV in normal mode, expected %0.4f mV", value, residual * 1.0e3,
                     normal_residual(untrimmed, value) * 1.0e3));
+  endtask
+
+  // pd pulsed in idle with the clock running leaves the code and done alone
+  task automatic power_down_idle(input int periods);
+    logic [5:0] kept = code;
+    logic was_done = done;
+    cases++;
+    @(negedge clk);
+    pd = 1'b1;
+    repeat (periods) @(negedge clk);
+    pd = 1'b0;
+    repeat (wake_periods + 2) @(posedge clk);
+    #1;
+    check(code === kept && done === was_done && trim === 1'b0 && zero === 1'b0,
+          $sformatf("pd in idle turns code %b done %b into code %b done %b trim %b zero %b", kept, was_done,
+                    code, done, trim, zero));
   endtask
 
   initial begin
@@ -204,6 +252,21 @@ module trim_search_model_tb;
     load_code(1.7e-3, 6'b010110);
     load_code(-2.9e-3, 6'b101001);
     search(-5.2e-3);
+
+    // Power-down in mid-search, in the discharge and at the start edge
+    search(-8.7e-3, -1, -1, bit_periods + zero_periods + 1, 5);
+    search(4.6e-3, -1, -1, 3 * bit_periods, 1);
+    search(-1.3e-3, -1, -1, 6 * bit_periods + 1, 2);
+    search(11.2e-3, -1, -1, 0, 3);
+
+    // Start and load while the search waits for the wake-up are ignored
+    search(-8.7e-3, 4 * bit_periods + 50, -1, 4 * bit_periods + 2, 40);
+    search(6.1e-3, -1, 2 * bit_periods + 30, 2 * bit_periods + 2, 20);
+
+    // Power-down in idle keeps the stored code
+    power_down_idle(10);
+    load_code(0.6e-3, 6'b011101);
+    power_down_idle(3);
 
     // Reset in mid-search
     offset = 9.9e-3 - vos;

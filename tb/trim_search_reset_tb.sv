@@ -11,26 +11,27 @@ module trim_search_reset_tb;
   int passed = 0;
 
   // Inputs left unknown
-  logic clk_floating, start_floating, load_floating, dec_floating;
+  logic clk_floating, start_floating, load_floating, dec_floating, pd_floating;
   logic [5:0] code_in_floating;
   logic trim_floating, zero_floating, done_floating;
   logic [5:0] code_floating;
 
-  // Inputs driven from time 0, start and load asserted
+  // Inputs driven from time 0, start, load and pd asserted
   logic clk_driven = 1'b0;
   logic start_driven = 1'b1;
   logic load_driven = 1'b1;
   logic dec_driven = 1'b1;
+  logic pd_driven = 1'b1;
   logic [5:0] code_in_driven = 6'b010101;
   logic trim_driven, zero_driven, done_driven;
   logic [5:0] code_driven;
 
   trim_search floating (.clk(clk_floating), .rst_n, .start(start_floating), .load(load_floating),
-                        .code_in(code_in_floating), .dec(dec_floating), .trim(trim_floating),
+                        .code_in(code_in_floating), .dec(dec_floating), .pd(pd_floating), .trim(trim_floating),
                         .zero(zero_floating), .code(code_floating), .done(done_floating));
 
   trim_search driven (.clk(clk_driven), .rst_n, .start(start_driven), .load(load_driven),
-                      .code_in(code_in_driven), .dec(dec_driven), .trim(trim_driven),
+                      .code_in(code_in_driven), .dec(dec_driven), .pd(pd_driven), .trim(trim_driven),
                       .zero(zero_driven), .code(code_driven), .done(done_driven));
 
   always #(PERIOD / 2) clk_driven = ~clk_driven;
@@ -75,11 +76,12 @@ module trim_search_reset_tb;
     repeat (3) @(negedge clk_driven);
     check_both("in reset after three clock edges");
 
-    // Inputs idle and clocked before the release
+    // Inputs idle and clocked before the release, pd left high in the driven copy
     clk_floating = 1'b0;
     start_floating = 1'b0;
     load_floating = 1'b0;
     dec_floating = 1'b0;
+    pd_floating = 1'b0;
     code_in_floating = 6'b000000;
     start_driven = 1'b0;
     load_driven = 1'b0;

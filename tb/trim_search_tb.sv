@@ -5,18 +5,24 @@ module trim_search_tb;
 
   localparam real PERIOD = 1000.0;
 
+  // While pd is high and for up to 50 us after it falls the output can sit on either side of vref, and the
+  // comparator here decides high all that time, which clears every bit decided then.
+  localparam int JUMP_PERIODS = 50;
+
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic start = 1'b0;
   logic load = 1'b0;
   logic [5:0] code_in = 6'b000000;
   logic dec = 1'b0;
+  logic pd = 1'b0;
   logic trim, zero, done;
   logic [5:0] code;
 
   real offset_lsb = 0.0;
   real offsets[22] = '{-40.0, -31.6, -31.5, -31.4, -20.3, -10.51, -10.49, -0.51, -0.5, -0.49, 0.0,
                        0.49, 0.5, 0.51, 7.7, 15.0, 30.49, 30.51, 31.4, 31.5, 31.6, 40.0};
+  int jump_left = 0;
   int passed = 0;
   int failed = 0;
 
@@ -26,12 +32,15 @@ module trim_search_tb;
   int zero_periods = dut.ZERO;
   int bit_periods = dut.ZERO + dut.SETTLE;
   int search_periods = 6 * (dut.ZERO + dut.SETTLE) + dut.DISCHARGE;
+  int wake_periods = dut.WAKE;
 
   always #(PERIOD / 2) clk = ~clk;
 
   // Comparator, registered on the clock like the latch
-  always_ff @(posedge clk)
-    dec <= offset_lsb + real'(code) - 31.5 > 0.0;
+  always_ff @(posedge clk) begin
+    jump_left <= pd ? JUMP_PERIODS : jump_left > 0 ? jump_left - 1 : 0;
+    dec <= pd || jump_left > 0 ? 1'b1 : offset_lsb + real'(code) - 31.5 > 0.0;
+  end
 
   function automatic void check(input bit ok, input string what);
     if (ok)
@@ -74,10 +83,12 @@ module trim_search_tb;
     return {1'b1, n % bit_periods < zero_periods, above | 6'd1 << bit_index, 1'b0};
   endfunction
 
-  // One search, with start or load pulsed at chosen edges; negative means never
+  // One search, with start or load pulsed at chosen edges and pd high for pd_periods edges from pd_at;
+  // negative means never. After pd the search starts again wake_periods after the last edge with pd high.
   task automatic search(input real offset, input int start_at = -1, input int load_at = -1,
-                        input logic [5:0] load_code = 6'b010101);
+                        input logic [5:0] load_code = 6'b010101, input int pd_at = -1, input int pd_periods = 0);
     logic [5:0] result = expected_code(offset);
+    int restart = pd_at < 0 ? 0 : pd_at + pd_periods - 1 + wake_periods;
     string miss = "";
     logic [8:0] seen, wanted;
     string label = $sformatf("search from %0.2f LSB", offset);
@@ -85,15 +96,23 @@ module trim_search_tb;
       label = {label, $sformatf(" with start at period %0d", start_at)};
     if (load_at >= 0)
       label = {label, $sformatf(" with load at period %0d", load_at)};
+    if (pd_at >= 0)
+      label = {label, $sformatf(" with pd high from period %0d for %0d periods", pd_at, pd_periods)};
 
     @(negedge clk);
     offset_lsb = offset;
     start = 1'b1;
-    for (int n = 0; n <= search_periods + 2; n++) begin
+    pd = pd_at == 0 && pd_periods > 0;
+    for (int n = 0; n <= restart + search_periods + 2; n++) begin
       @(posedge clk);
       #1;
       seen = {trim, zero, code, done};
-      wanted = expected_outputs(n, result);
+      if (pd_at < 0 || n < pd_at)
+        wanted = expected_outputs(n, result);
+      else if (n < restart)
+        wanted = {1'b0, 1'b0, 6'b100000, 1'b0};
+      else
+        wanted = expected_outputs(n - restart, result);
       if (seen !== wanted && miss == "")
         miss = $sformatf("period %0d has trim zero code done %b %b %b %b, expected %b %b %b %b", n,
                          seen[8], seen[7], seen[6:1], seen[0], wanted[8], wanted[7], wanted[6:1], wanted[0]);
@@ -101,9 +120,11 @@ module trim_search_tb;
       start = n + 1 == start_at;
       load = n + 1 == load_at;
       code_in = load ? load_code : 6'b000000;
+      pd = n + 1 >= pd_at && n + 1 < pd_at + pd_periods;
     end
     start = 1'b0;
     load = 1'b0;
+    pd = 1'b0;
 
     check(code === result, $sformatf("%s ends on code %0d, expected %0d", label, code, result));
     check(miss == "", $sformatf("%s: %s", label, miss));
@@ -156,6 +177,25 @@ module trim_search_tb;
 
     // A search after a load starts from the centre code
     search(-5.2);
+
+    // Power-down in mid-search, in the discharge and at the start edge
+    search(-12.7, -1, -1, , bit_periods + zero_periods + 1, 5);
+    search(15.0, -1, -1, , 6 * bit_periods + 1, 1);
+    search(7.7, -1, -1, , 0, 2);
+
+    // Start and load while the search waits for the wake-up are ignored
+    search(-20.3, 4 * bit_periods + 60, -1, , 4 * bit_periods + 2, 40);
+    search(-0.49, -1, 30, 6'b111111, 10, 20);
+
+    // Power-down in idle keeps the code and done
+    @(negedge clk);
+    pd = 1'b1;
+    repeat (10) @(negedge clk);
+    pd = 1'b0;
+    repeat (wake_periods + 2) @(posedge clk);
+    #1;
+    check(code === expected_code(-0.49) && done === 1'b1 && trim === 1'b0 && zero === 1'b0,
+          $sformatf("pd in idle leaves code %b done %b trim %b zero %b", code, done, trim, zero));
 
     // Reset in mid-search
     @(negedge clk);

@@ -30,7 +30,7 @@ rci0 ci0 vdd 1k
 vdec dec_source 0 pwl(0 0 7u 0 7.01u {vdd} 11u {vdd} 11.01u 0 19u 0 19.01u {vdd} 27u {vdd} 27.01u 0)
 rdec dec_source dec 1k
 
-xlogic vdd vss clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero c5 c4 c3 c2 c1 c0 done trim_logic
+xlogic vdd vss clk rst_n start load ci5 ci4 ci3 ci2 ci1 ci0 dec trim zero c5 c4 c3 c2 c1 c0 done vss trim_logic
 
 * Loads of the DAC switches and the feedback gates
 cc5 c5 vss 5f
