@@ -31,6 +31,9 @@ Pins
    * - load
      - input
      - copies code_in into the code register, sampled while idle
+   * - pd
+     - input
+     - powers the macro down when high, sampled by the logic on rising clk edges
    * - code_in[5:0]
      - input
      - stored code for load
@@ -66,6 +69,21 @@ After power-up and reset, put the stored code on code_in and raise load for one 
 stored value and done rises. The clock can then stop. The code register holds its value until the next reset,
 load or start. Power-down (pd high) leaves the code on the pins, so the receiver does not load it again when pd
 falls, and the output is back within 0.8 mV of its offset at most 30.2 us later (doc/datasheet.rst).
+
+Power-down during a search
+--------------------------
+
+pd should stay low for the whole search. If it is raised while a search runs, the search is abandoned at the
+next rising clk edge. trim and zero fall, code goes back to 100000 and done stays low. The logic then waits for
+64 clk periods (WAKE in rtl/trim_search.sv) after the last edge that saw pd high and runs the whole search again
+from the centre code, as if start had been raised. The wait is there because the output swings for up to 50 us
+after pd falls (doc/datasheet.rst), and a decision taken in that time would store a wrong code with done high.
+
+At 1 MHz the new search starts 63 to 64 us after pd falls and done rises 26 us later, so 89 to 90 us after pd
+falls. For example, in a search whose start edge is at 0 us, a pd pulse from 9.5 to 11.5 us (in the third bit)
+gives done at 101 us instead of 26 us. start and load are ignored while the logic waits, and a start taken with
+pd high waits in the same way. The tester only needs to keep the clock running and wait for done. Outside a
+search pd leaves code and done alone.
 
 Rail codes
 ----------
