@@ -26,7 +26,8 @@ xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd
 
 * Current from a transient, 20 to 28 us, after the ramp and the pin have settled.
 * Wake-up from pd falling to the last exit of the core current from 5% of its final value and of the
-* output from 0.8 mV of its final offset, both taken over the last 2 us.
+* output from 0.8 mV of its final offset, both taken over the last 2 us. The excursion is the peak of
+* |out - vref| after pd falls.
 .control
 save v(xdut.xbias.core_r) v(out) v(vref) i(vdd)
 tran 5n 90u 0 20n
@@ -37,6 +38,8 @@ let core = v(xdut.xbias.core_r)
 let offset = v(out) - v(vref)
 meas tran core_final avg core from=88u to=90u
 meas tran offset_final avg offset from=88u to=90u
+let excursion = abs(offset)
+meas tran wake_excursion max excursion from=30.001u to=90u
 let core_error = abs(core / core_final - 1)
 let offset_error = abs(offset - offset_final) * 1e3
 meas tran core_at when core_error = 0.05 cross = last from=30u
@@ -52,5 +55,7 @@ let wakeup_us = (woken - 30.001u) * 1e6
 echo "pd_current_ua = $&pd_current_ua"
 echo "core_off_mv = $&core_off_mv"
 echo "offset_final_mv = $&offset_final_mv"
+let wake_excursion_mv = wake_excursion * 1e3
 echo "wakeup_us = $&wakeup_us"
+echo "wake_excursion_mv = $&wake_excursion_mv"
 .endc
