@@ -1,10 +1,12 @@
-"""Merge the parallel fingers of Magic's flat extraction into multi-finger devices.
+"""Merge the parallel fingers of Magic's flat extraction into one instance a device.
 
 Magic writes a device a finger, and the whole-circuit benches spend most of their time evaluating them. With
-capacitance-only extraction every finger of a device sits on the same four nets, so the fingers are merged into
-one instance with nf, the summed width and the summed junction geometry. The models bin on w/nf, which keeps
-each finger's width, and mismatch scales with the summed area as for the separate fingers. Transistors with all
-four terminals on one net (dummies) are dropped. Every capacitor and resistor is kept as written.
+capacitance-only extraction every finger of a device sits on the same four nets, so identical fingers (same
+model, nets, w and l) are written as one instance of the finger's own w and l with m=N mult=N and the mean
+junction geometry of its fingers, drain and source sides kept with their nets. ngspice multiplies the instance
+by m, and the kit scales the mismatch draw by 1/sqrt(mult), as for N separate fingers. A summed width with nf
+is not the same device: the kit takes the corner threshold shift from the instance's whole w. Transistors with
+all four terminals on one net (dummies) are dropped, and every capacitor and resistor is kept as written.
 
     python3 scripts/merge_fingers.py EXTRACTED MERGED
 """
@@ -16,6 +18,7 @@ from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "as", "pd", "ps")
+KNOWN = ("w", "l", *GEOMETRY)
 
 
 class BadNetlist(Exception):
@@ -33,6 +36,20 @@ def parameters(words, number):
         except ValueError:
             raise BadNetlist(f"line {number}: {word!r} has no number") from None
     return found
+
+
+def finger(words, number):
+    """The parameters of one finger, refusing a device that is already several."""
+    values = parameters(words[6:], number)
+    if values.pop("nf", 1) != 1 or "m" in values or "mult" in values:
+        raise BadNetlist(f"line {number}: {words[0]} is already several fingers (nf, m or mult)")
+    for name in KNOWN:
+        if name not in values:
+            raise BadNetlist(f"line {number}: {words[0]} has no {name}")
+    for name in values:
+        if name not in KNOWN:
+            raise BadNetlist(f"line {number}: {words[0]} has {name}, which the merge would lose")
+    return values
 
 
 def merge(text):
@@ -53,36 +70,38 @@ def merge(text):
         if not inside or not words or not words[0].upper().startswith("X") or len(words) < 6 or not MOS.match(words[5]):
             (tail if devices else head).append(line)
             continue
+
         drain, gate, source, bulk, model = words[1:6]
-        values = parameters(words[6:], number)
-        for name in ("w", "l", *GEOMETRY):
-            if name not in values:
-                raise BadNetlist(f"line {number}: {words[0]} has no {name}")
+        values = finger(words, number)
         fingers += 1
         if drain == gate == source == bulk:
             dummies += 1
             continue
-        width = values["w"] / values.get("nf", 1)
-        key = (model, gate, bulk, tuple(sorted((drain, source))), round(width, 4), round(values["l"], 4))
+
+        key = (model, gate, bulk, tuple(sorted((drain, source))), round(values["w"], 4), round(values["l"], 4))
         if key not in devices:
-            devices[key] = dict(name=words[0], drain=drain, source=source, w=0.0, nf=0,
+            devices[key] = dict(name=words[0], drain=drain, source=source, count=0,
                                 **{name: 0.0 for name in GEOMETRY})
         device = devices[key]
         flipped = drain != device["drain"]
-        device["w"] += values["w"]
-        device["nf"] += int(values.get("nf", 1))
+        device["count"] += 1
         device["ad"] += values["as" if flipped else "ad"]
         device["as"] += values["ad" if flipped else "as"]
         device["pd"] += values["ps" if flipped else "pd"]
         device["ps"] += values["pd" if flipped else "ps"]
+
     if not any(line.lower().startswith(".subckt") for line in head) or not any(
             line.lower().startswith(".ends") for line in tail):
         raise BadNetlist("no .subckt ... .ends block")
+
     body = []
-    for (model, gate, bulk, _, _, length), device in devices.items():
+    for (model, gate, bulk, _, width, length), device in devices.items():
+        count = device["count"]
+        mean = {name: device[name] / count for name in GEOMETRY}
+        copies = f" m={count} mult={count}" if count > 1 else ""
         body.append(f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model}"
-                    f" ad={device['ad']:.6g} pd={device['pd']:.6g} as={device['as']:.6g} ps={device['ps']:.6g}"
-                    f" w={device['w']:.6g} l={length:g} nf={device['nf']}")
+                    f" ad={mean['ad']:.6g} pd={mean['pd']:.6g} as={mean['as']:.6g} ps={mean['ps']:.6g}"
+                    f" w={width:g} l={length:g}{copies}")
     return "\n".join(head + body + tail) + "\n", (fingers, len(devices), dummies)
 
 

@@ -27,10 +27,11 @@ def test_fingers_of_both_orientations_become_one_device():
     merged = devices(text)
     nets, values = merged["X0"]
     assert nets == ["a", "g", "vss", "vss", "sky130_fd_pr__nfet_01v8"]
-    assert float(values["w"]) == pytest.approx(8) and values["nf"] == "4" and float(values["l"]) == 0.5
-    # The drain area follows the net a, whichever side Magic wrote it on.
-    assert float(values["ad"]) == pytest.approx(2.0) and float(values["as"]) == pytest.approx(1.0)
-    assert float(values["pd"]) == pytest.approx(12) and float(values["ps"]) == pytest.approx(8)
+    assert float(values["w"]) == 2 and float(values["l"]) == 0.5
+    assert values["m"] == "4" and values["mult"] == "4" and "nf" not in values
+    # The drain side follows the net a, whichever side Magic wrote it on, and is the mean of the fingers.
+    assert float(values["ad"]) == pytest.approx(0.55) and float(values["as"]) == pytest.approx(0.25)
+    assert float(values["pd"]) == pytest.approx(3.25) and float(values["ps"]) == pytest.approx(2)
     assert counts == (7, 3, 1)
 
 
@@ -39,7 +40,8 @@ def test_other_width_dummy_and_mos_capacitor():
     merged = devices(text)
     assert "X4" not in merged
     assert merged["X5"][0][:4] == ["vss", "b", "vss", "vss"]
-    assert float(merged["X6"][1]["w"]) == pytest.approx(1) and merged["X6"][1]["nf"] == "1"
+    assert merged["X6"][1] == {"ad": "0.5", "pd": "3", "as": "0.25", "ps": "2", "w": "1", "l": "0.5"}
+    assert "nf=" not in text
 
 
 def test_capacitors_and_ports_are_kept():
@@ -65,3 +67,14 @@ def test_no_subcircuit_fails(tmp_path, capsys):
     source.write_text("* nothing here\n")
     assert main([str(source), str(tmp_path / "out.spice")]) == 1
     assert capsys.readouterr().out.startswith("error:")
+
+
+@pytest.mark.parametrize("extra", ["nf=2", "m=2", "mult=2", "m=1", "sa=0.2"])
+def test_a_device_that_is_already_several_fingers_or_unknown_fails(extra):
+    with pytest.raises(BadNetlist):
+        merge(CASE.replace("w=1 l=0.5", f"w=1 l=0.5 {extra}"))
+
+
+def test_one_finger_written_with_nf_1_is_merged():
+    text, counts = merge(CASE.replace("w=1 l=0.5", "w=1 l=0.5 nf=1"))
+    assert counts == (7, 3, 1) and "nf=" not in text
