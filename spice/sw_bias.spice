@@ -8,7 +8,7 @@ xmp2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 
 * core pair, K = 8
 xmn1 core_n core_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmn2 core_p core_n core_r vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=34.8 pd=162.32 ps=243.48
+xmn2 core_p core_n core_r vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 m=8 mult=8 ad=2.9 as=4.35 pd=20.29 ps=30.44
 * xr1 and xr2 are chains of w=1.41 strips, one of the kit's res_high_po widths (28.3 and 55.6 kohm at tt)
 xr1a core_r core_r1 vss sky130_fd_pr__res_high_po w=1.41 l=19.285
 xr1b core_r1 core_r2 vss sky130_fd_pr__res_high_po w=1.41 l=19.285
@@ -25,12 +25,12 @@ xms2 start core_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.
 xms3 core_p start core_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nbias reference
-xmp3 nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmp3 nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 mult=4 ad=0.58 as=0.87 pd=4.29 ps=6.44
 xmn3 nbias ncas nbias_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn4 nbias_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ncas
-xmp4 ncas core_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmp4 ncas core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=0.58 pd=8.58 ps=4.29
 xmn5 ncas ncas ncas_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2a ncas_src ncas_r1 vss sky130_fd_pr__res_high_po w=1.41 l=18.91
 xr2b ncas_r1 ncas_r2 vss sky130_fd_pr__res_high_po w=1.41 l=18.91
@@ -52,7 +52,7 @@ xmp5 pbias pcas pbias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1
 xmp6 pbias_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pcas
-xmn7 pcas core_n vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xmn7 pcas core_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp7 pcas pcas pcas_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp8 pcas_src pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -24,8 +24,8 @@ xprf rfgate trim inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 * inn to vref, closed while deciding
 * Both devices are LVT because their gates see only 0.81 V of drive at mid-rail on 1.62 V. The pair is
 * 290 ohm at ss_cold (2.6 kohm with a standard NMOS of W=10), for about 120 fF on inn.
-xnref inn decide vref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.4 ps=52.9
-xpref inn decide_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.4 ps=52.9
+xnref inn decide vref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=0.725 as=0.906 pd=5.29 ps=6.61
+xpref inn decide_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=8 mult=8 ad=0.725 as=0.906 pd=5.29 ps=6.61
 
 * reset gate, out to inn while zero is high
 * The 10 kohm keeps Cf in charge of beta at the follower's crossover, so the follower stays stable.

@@ -4,30 +4,30 @@
 
 * input pair
 * 100 um2 each for matching and 1/f, L 0.5 keeps Cgs on inn inside the 2 pF budget
-xm1 foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=29 pd=209.6 ps=209.6
-xm2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=29 pd=209.6 ps=209.6
+xm1 foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=40 mult=40 ad=0.725 as=0.761 pd=5.29 ps=5.55
+xm2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=40 mult=40 ad=0.725 as=0.761 pd=5.29 ps=5.55
 
 * tail, 120 units of the nbias reference
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=34.8 pd=247 ps=247
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=24 mult=24 ad=1.45 as=1.57 pd=10.29 ps=11.15
 
 * folding sources, 100 units each
 * L 1 because at L 0.5 the LVT PMOS has an Early voltage near 1 V and robs the cascodes of signal current.
-xmp1 foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=58 pd=411.6 ps=411.6
-xmp2 foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=58 pd=411.6 ps=411.6
+xmp1 foldp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=20 mult=20 ad=2.9 as=3.05 pd=20.29 ps=21.3
+xmp2 foldn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=20 mult=20 ad=2.9 as=3.05 pd=20.29 ps=21.3
 
 * folding cascodes, 30 units at the pcas density
-xmc1 first pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=123.5 ps=123.5
-xmc2 mirror pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=17.4 pd=123.5 ps=123.5
+xmc1 first pcas foldp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=6 mult=6 ad=2.9 as=3.87 pd=20.29 ps=27.05
+xmc2 mirror pcas foldn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 m=6 mult=6 ad=2.9 as=3.87 pd=20.29 ps=27.05
 
 * wide-swing mirror, diode on the inn side
-xmn3 first ncas sinkp vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=8.7 pd=61.7 ps=61.7
-xmn4 mirror ncas sinkn vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=8.7 pd=61.7 ps=61.7
-xmn1 sinkp mirror vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=61.7 ps=61.7
-xmn2 sinkn mirror vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=61.7 ps=61.7
+xmn3 first ncas sinkp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=6 mult=6 ad=1.45 as=1.93 pd=10.29 ps=13.72
+xmn4 mirror ncas sinkn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=6 mult=6 ad=1.45 as=1.93 pd=10.29 ps=13.72
+xmn1 sinkp mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=6 mult=6 ad=1.45 as=1.69 pd=10.29 ps=12.01
+xmn2 sinkn mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=6 mult=6 ad=1.45 as=1.69 pd=10.29 ps=12.01
 
 * second stage, 150 units, 1.5 mA
-xmn5 out first vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=102.9 ps=102.9
-xmp5 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=60 ad=87 as=87 pd=617.4 ps=617.4
+xmn5 out first vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=10 mult=10 ad=1.45 as=1.74 pd=10.29 ps=12.35
+xmp5 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=30 mult=30 ad=2.9 as=3.09 pd=20.29 ps=21.64
 
 * Miller compensation
 xcc out comp sky130_fd_pr__cap_mim_m3_1 w=59 l=59

@@ -7,40 +7,40 @@
 .subckt sw_trimdac vdd vss nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn
 
 * bit 5, 32 units
-xs5 cas5 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=32 ad=4.79 as=4.79 pd=41.9 ps=41.9
-xc5 steer5 ncas cas5 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=32 ad=4.79 as=4.79 pd=41.9 ps=41.9
-xp5 foldp on5 steer5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xn5 foldn off5 steer5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xs5 cas5 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 mult=32 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xc5 steer5 ncas cas5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.145 as=0.154 pd=1.29 ps=1.37
+xp5 foldp on5 steer5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.145 as=0.163 pd=1.29 ps=1.45
+xn5 foldn off5 steer5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.145 as=0.163 pd=1.29 ps=1.45
 xio5 off5 code5 vdd vss dac_inverter
 xin5 on5 off5 vdd vss dac_inverter
 
 * bit 4, 16 units
-xs4 cas4 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.47 as=2.47 pd=21.2 ps=21.2
-xc4 steer4 ncas cas4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=2.47 as=2.47 pd=21.2 ps=21.2
-xp4 foldp on4 steer4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xn4 foldn off4 steer4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xs4 cas4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xc4 steer4 ncas cas4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.145 as=0.163 pd=1.29 ps=1.45
+xp4 foldp on4 steer4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.145 as=0.181 pd=1.29 ps=1.61
+xn4 foldn off4 steer4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.145 as=0.181 pd=1.29 ps=1.61
 xio4 off4 code4 vdd vss dac_inverter
 xin4 on4 off4 vdd vss dac_inverter
 
 * bit 3, 8 units
-xs3 cas3 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.31 as=1.31 pd=10.9 ps=10.9
-xc3 steer3 ncas cas3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.31 as=1.31 pd=10.9 ps=10.9
-xp3 foldp on3 steer3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn3 foldn off3 steer3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3 cas3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xc3 steer3 ncas cas3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.145 as=0.181 pd=1.29 ps=1.61
+xp3 foldp on3 steer3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.145 as=0.218 pd=1.29 ps=1.94
+xn3 foldn off3 steer3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.145 as=0.218 pd=1.29 ps=1.94
 xio3 off3 code3 vdd vss dac_inverter
 xin3 on3 off3 vdd vss dac_inverter
 
 * bit 2, 4 units
-xs2 cas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.73 as=0.73 pd=5.76 ps=5.76
-xc2 steer2 ncas cas2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.73 as=0.73 pd=5.76 ps=5.76
-xp2 foldp on2 steer2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 foldn off2 steer2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2 cas2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xc2 steer2 ncas cas2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.145 as=0.218 pd=1.29 ps=1.94
+xp2 foldp on2 steer2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xn2 foldn off2 steer2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xio2 off2 code2 vdd vss dac_inverter
 xin2 on2 off2 vdd vss dac_inverter
 
 * bit 1, 2 units
-xs1 cas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.44 as=0.44 pd=3.18 ps=3.18
-xc1 steer1 ncas cas1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.44 as=0.44 pd=3.18 ps=3.18
+xs1 cas1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xc1 steer1 ncas cas1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.145 as=0.29 pd=1.29 ps=2.58
 xp1 foldp on1 steer1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1 foldn off1 steer1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xio1 off1 code1 vdd vss dac_inverter
