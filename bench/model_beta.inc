@@ -5,7 +5,7 @@ cwhip emf inn 8p
 
 * The inductor keeps the op-amp in charge of out at DC, and the farad lets the drive take out over at AC.
 xbias vdd 0 nbias ncas pbias pcas pd sw_bias
-xamp vdd 0 vref inn amp_out nbias ncas pbias pcas foldp foldn pd sw_opamp
+xamp vdd 0 vref inn amp_out ncas pbias pcas foldp foldn pd sw_opamp
 lopen amp_out out 1e9
 vdrive drive 0 dc 0 ac 1
 cdrive drive out 1

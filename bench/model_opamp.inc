@@ -6,7 +6,7 @@ xbias vdd 0 nbias ncas pbias pcas pd sw_bias
 
 * The inductor closes the loop at DC only, so out settles at mid-supply and inn is grounded for AC.
 vin inp mid dc 0 ac 1
-xamp vdd 0 inp inn out nbias ncas pbias pcas foldp foldn pd sw_opamp
+xamp vdd 0 inp inn out ncas pbias pcas foldp foldn pd sw_opamp
 rpd pd 0 1k
 lfb out inn 1e9
 cfb inn 0 1

@@ -7,9 +7,9 @@ xbias vdd 0 nbias ncas pbias pcas pd sw_bias
 * These copies have a deck of their own because their operating point takes gmin stepping,
 * which every analysis of the op-amp deck would repeat.
 vlow low mid dc -0.1
-xlow vdd 0 low mid out_low nbias ncas pbias pcas low_foldp low_foldn pd sw_opamp
+xlow vdd 0 low mid out_low ncas pbias pcas low_foldp low_foldn pd sw_opamp
 vhigh high mid dc 0.1
-xhigh vdd 0 high mid out_high nbias ncas pbias pcas high_foldp high_foldn pd sw_opamp
+xhigh vdd 0 high mid out_high ncas pbias pcas high_foldp high_foldn pd sw_opamp
 rpd pd 0 1k
 
 .control

@@ -20,7 +20,7 @@ vstep step 0 pwl(0 0 0.3u 0 0.301u 2)
 bodrive inp vref v = v(step) * 1e-3 - {null}
 
 xbias vdd 0 nbias ncas pbias pcas pd sw_bias
-xamp vdd 0 inp inn out nbias ncas pbias pcas foldp foldn pd sw_opamp
+xamp vdd 0 inp inn out ncas pbias pcas foldp foldn pd sw_opamp
 xfb vdd 0 out inn vref trim zero pd sw_dcfb
 rpd pd 0 1k
 xdac vdd 0 nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn sw_trimdac

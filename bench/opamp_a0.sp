@@ -8,7 +8,7 @@ rpd pd 0 1k
 
 * The inductor closes the loop at DC only, so the output settles at mid-supply and inn is grounded for AC.
 vin inp mid dc 0 ac 1
-xdut vdd 0 inp inn out nbias ncas pbias pcas foldp foldn pd sw_opamp
+xdut vdd 0 inp inn out ncas pbias pcas foldp foldn pd sw_opamp
 lfb out inn 1e9
 cfb inn 0 1
 cload out 0 2p

@@ -1,7 +1,7 @@
 * the blocks as in spelt_whip, with inp broken out for a bench offset in series
 voffset inp vref dc {offset}
 xbias vdd 0 nbias ncas pbias pcas pd sw_bias
-xamp vdd 0 inp inn out nbias ncas pbias pcas foldp foldn pd sw_opamp
+xamp vdd 0 inp inn out ncas pbias pcas foldp foldn pd sw_opamp
 xfb vdd 0 out inn vref trim zero pd sw_dcfb
 rpd pd 0 1k
 xdac vdd 0 nbias ncas trim code5 code4 code3 code2 code1 code0 foldp foldn sw_trimdac

@@ -8,7 +8,7 @@ cwhip emf inn 8p
 
 * The blocks are wired as in spelt_whip, with the probe between the op-amp and out.
 xbias vdd 0 nbias ncas pbias pcas pd sw_bias
-xamp vdd 0 vref inn amp_out nbias ncas pbias pcas foldp foldn pd sw_opamp
+xamp vdd 0 vref inn amp_out ncas pbias pcas foldp foldn pd sw_opamp
 vprobe amp_out out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 xfb vdd 0 out inn vref trim zero pd sw_dcfb

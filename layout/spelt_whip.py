@@ -209,15 +209,15 @@ for net, level in levels.items():
         continue
     x, y = bias.at(net)
     wire("met3", 0.6, (x, y), (x, level))
-    end = opamp.box().left - 1.5 if net == "nbias" else opamp.at(net)[0]
+    if net == "nbias":
+        # nbias feeds the DAC alone, since the op-amp's tail has its own reference.
+        wire("met3", 0.6, (x, level), (snap(dac.box().left - DAC_LEFT[net]), level))
+        continue
+    end = opamp.at(net)[0]
     wire("met3", 0.6, (x, level), (end, level))
     stack(end, level, "met3", "met4")
     x, y = opamp.at(net)
-    if net == "nbias":
-        # The pair's met4 links block nbias from above, so it comes in from the left.
-        wire("met4", 0.6, (end, level), (end, y), (x, y))
-    else:
-        wire("met4", 0.6, (end, level), (x, y))
+    wire("met4", 0.6, (end, level), (x, y))
     stack(x, y, "met3", "met4")
 
 # and up to the DAC's left end

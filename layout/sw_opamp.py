@@ -11,7 +11,9 @@ import sky130  # noqa: E402
 DEVICES = {
     "xm1": dict(w=200, l=0.5, finger=5),
     "xm2": dict(w=200, l=0.5, finger=5),
-    "xmt": dict(w=240, l=1, finger=10),
+    "xmt": dict(w=800, l=0.5, finger=20),
+    "xmtd": dict(w=60, l=0.5, finger=20),
+    "xmtp": dict(w=40, l=1, finger=20),
     "xmp1": dict(w=400, l=1, finger=20),
     "xmp2": dict(w=400, l=1, finger=20),
     "xmc1": dict(w=120, l=0.5, finger=20),
@@ -35,7 +37,7 @@ TRUNK_PITCH = 1.6
 TRUNK_WIDTH = {"vdd": 2.0, "vss": 2.0, "out": 1.2, "tail": 1.0, "foldp": 1.0, "foldn": 1.0}
 
 LAYERS = dict(sky130.LAYERS, met3_label=sky130.LABELS["met3"], met3_pin=sky130.PINS["met3"])
-PORTS = ["vdd", "vss", "inp", "inn", "out", "nbias", "ncas", "pbias", "pcas", "foldp", "foldn", "pd"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "ncas", "pbias", "pcas", "foldp", "foldn", "pd"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -147,8 +149,9 @@ ROWS = [
     dict(name="pair_top", type="n", lvt=True, buses=["tail", "foldp", "foldn"],
          straps={"inp": "top", "inn": "bottom", "vss": "top"},
          islands=[dummy("xm1"), island("xm1", *pair_top), dummy("xm1")]),
-    dict(name="tail", type="n", buses=["vss", "tail"], straps={"nbias": "bottom"},
-         islands=[island("xmt", *pairs([("nbias", "tail", fingers("xmt") // 2)], "vss"))]),
+    dict(name="tail", type="n", buses=["vss", "tail", "ntail"], straps={"ntail": "bottom"},
+         islands=[island("xmt", *pairs([("ntail", "tail", fingers("xmt") // 2)], "vss")),
+                  island("xmtd", ["ntail", "vss", "ntail", "vss"], ["ntail"] * 3)]),
     dict(name="mirror", type="n", buses=["vss", "out", "first", "sinkp", "sinkn", "mirror"],
          straps={"ncas": "top", "first": "bottom", "mirror": "bottom"},
          islands=[island("xmn5", *pairs([("first", "out", fingers("xmn5") // 2)], "vss")),
@@ -160,8 +163,9 @@ ROWS = [
          islands=[island("xmc1", *pairs([("pcas", "first", fingers("xmc1") // 2)], "foldp")),
                   island("xmc2", *pairs([("pcas", "mirror", fingers("xmc2") // 2)], "foldn")),
                   island("xmp5", *pairs([("pbias", "out", fingers("xmp5") // 2)], "vdd"))]),
-    dict(name="source", type="p", lvt=True, buses=["vdd", "foldp", "foldn"], straps={"pbias": "bottom"},
-         islands=[island("xmp1", *alternate("xmp1", "xmp2", "pbias", "vdd", ["foldp", "foldn"]))]),
+    dict(name="source", type="p", lvt=True, buses=["vdd", "foldp", "foldn", "ntail"], straps={"pbias": "bottom"},
+         islands=[island("xmp1", *alternate("xmp1", "xmp2", "pbias", "vdd", ["foldp", "foldn"])),
+                  island("xmtp", *pairs([("pbias", "ntail", fingers("xmtp") // 2)], "vdd"))]),
 ]
 STACK = ["tap", "pair_bottom", "pair_top", "tap", "tail", "tap", "mirror", "tap", "well",
          "tap", "cascode", "tap", "source", "tap"]
@@ -417,7 +421,7 @@ def reach(net):
     return low, high
 
 
-order = ["first", "vss", "foldp", "foldn", "tail", "out", "inp", "inn", "nbias", "ncas", "mirror",
+order = ["first", "vss", "foldp", "foldn", "tail", "out", "inp", "inn", "ntail", "ncas", "mirror",
          "pbias", "pcas", "vdd"]
 trunks = {}
 x = 0.0

@@ -18,6 +18,9 @@ from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "as", "pd", "ps")
+# Magic writes large perimeters with SPICE's scale letters (ps=1.28694k).
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf]?)", re.IGNORECASE)
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 KNOWN = ("w", "l", *GEOMETRY)
 
 
@@ -31,10 +34,10 @@ def parameters(words, number):
         name, equals, value = word.partition("=")
         if not equals:
             raise BadNetlist(f"line {number}: {word!r} is no name=value")
-        try:
-            found[name.lower()] = float(value)
-        except ValueError:
-            raise BadNetlist(f"line {number}: {word!r} has no number") from None
+        match = NUMBER.fullmatch(value)
+        if not match:
+            raise BadNetlist(f"line {number}: {word!r} has no number")
+        found[name.lower()] = float(match[1]) * SCALE[match[2].lower()]
     return found
 
 

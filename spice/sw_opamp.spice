@@ -1,14 +1,18 @@
 * sw_opamp: folded-cascode LVT input stage and Miller-compensated class-A second stage
 
-.subckt sw_opamp vdd vss inp inn out nbias ncas pbias pcas foldp foldn pd
+.subckt sw_opamp vdd vss inp inn out ncas pbias pcas foldp foldn pd
 
 * input pair
 * 100 um2 each for matching and 1/f, L 0.5 keeps Cgs on inn inside the 2 pF budget
 xm1 foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=40 mult=40 ad=0.725 as=0.761 pd=5.29 ps=5.55
 xm2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=40 mult=40 ad=0.725 as=0.761 pd=5.29 ps=5.55
 
-* tail, 120 units of the nbias reference
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=24 mult=24 ad=1.45 as=1.57 pd=10.29 ps=11.15
+* tail and its reference
+* The tail mirrors two folding-source fingers, so its current follows the folding sources at every corner
+* and when pd falls. At L 0.5 and W/L 1600 it keeps more than 50 mV of Vds over Vdsat at ss_hot.
+xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=40 mult=40 ad=2.9 as=3.05 pd=20.29 ps=21.3
+xmtp ntail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=2 mult=2 ad=2.9 as=3.05 pd=20.29 ps=21.3
+xmtd ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=3 mult=3 ad=2.9 as=3.05 pd=20.29 ps=21.3
 
 * folding sources, 100 units each
 * L 1 because at L 0.5 the LVT PMOS has an Early voltage near 1 V and robs the cascodes of signal current.

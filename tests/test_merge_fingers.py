@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from scripts.merge_fingers import BadNetlist, main, merge  # noqa: E402
+from scripts.merge_fingers import BadNetlist, main, merge, parameters  # noqa: E402
 
 CASE = (ROOT / "tests/cases/fingers.spice").read_text()
 
@@ -78,3 +78,11 @@ def test_a_device_that_is_already_several_fingers_or_unknown_fails(extra):
 def test_one_finger_written_with_nf_1_is_merged():
     text, counts = merge(CASE.replace("w=1 l=0.5", "w=1 l=0.5 nf=1"))
     assert counts == (7, 3, 1) and "nf=" not in text
+
+
+def test_scale_letters_are_read():
+    values = parameters(["ps=1.28694k", "ad=182.8", "w=2.5u", "l=1meg", "as=3m"], 1)
+    assert values["ps"] == pytest.approx(1286.94) and values["ad"] == pytest.approx(182.8)
+    assert values["w"] == pytest.approx(2.5e-6) and values["l"] == pytest.approx(1e6) and values["as"] == pytest.approx(3e-3)
+    with pytest.raises(BadNetlist):
+        parameters(["ps=1.2kk"], 1)
