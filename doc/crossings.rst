@@ -147,3 +147,44 @@ largest.
      - -131.7
      - -109.1
      - -111.5
+
+Tail headroom and the wake-up at the crossings
+----------------------------------------------
+
+After the op-amp's tail got its own reference, the tail and powerdown benches were run at the four crossings
+on commit 6ad84c9 with all five blocks extracted (``signoff sim crossings/spelt_whip_crossings.toml tail
+powerdown --corner ff_hot_low,ss_cold_high,ss_passives_low,ff_passives_high --samples 0``). The tail keeps
+at least 50 mV of Vds over Vdsat at three crossings and misses by 3 mV at ss_passives_low, where low resistors
+raise the bias current by a third at 85 C. That crossing is listed here and not mended, since every CI corner
+has 77 mV or more and no other row moves there. The power-down current at ff_hot_low rose from 1.26 to 1.71 uA
+with the new tail reference, whose diode has no pull-down of its own in power-down. The wake-up excursion misses at every
+crossing, as at every CI corner (doc/wakeup.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff_hot_low
+     - ss_cold_high
+     - ss_passives_low
+     - ff_passives_high
+   * - tail_headroom (mV)
+     - 109.5
+     - 217.3
+     - 46.8 (missed)
+     - 274.2
+   * - pd_current (uA)
+     - 1.71
+     - 0.26
+     - 0.14
+     - 0.32
+   * - wakeup (us)
+     - 24.6
+     - 21.4
+     - 16.6
+     - 30.9
+   * - wake_excursion (mV)
+     - 711 (missed)
+     - 740 (missed)
+     - 686 (missed)
+     - 699 (missed)

@@ -177,9 +177,13 @@ from ``make integration`` and ``signoff run`` on 2026-12-23.
      - Value
      - Worst corner
      - Bench
-   * - Supply to out at 150 kHz, 1 MHz, 10 MHz
-     - +3.79, +0.50, -17.5 dB
+   * - Supply to out at 150 kHz, 1 MHz, 10 MHz, vref from the benches' divider
+     - +3.79, +0.51, -17.5 dB
      - ff_cold
+     - psrr
+   * - The same with vref from a clean supply
+     - -34.2, -37.1, -42.5 dB
+     - ff_cold, ff_cold, ss_hot
      - psrr
    * - Largest vref source impedance run at which the trim decides correctly
      - 10 Mohm (every impedance run from 10 kohm)
@@ -204,7 +208,8 @@ from ``make integration`` and ``signoff run`` on 2026-12-23.
 
 The supply rejection is that of the reference. vref is vdd/2 from the benches' divider, with a pole near
 0.8 MHz from its 10 kohm against the 20 pF reservoir, and out follows vref with a gain of 1 + Ca/Cf, about 3
-(+9.4 dB). With the divider fed from a clean supply, out over vdd is -35 to -44 dB, so a receiver that wants
+(+9.4 dB). With the divider fed from a clean supply, out over vdd is -34.2 to -43.3 dB at the four corners
+(the psrr bench's second run, on commit 6ad84c9 with the tail on its own reference), so a receiver that wants
 better rejection should filter vref or derive it from a clean supply. The figure at 150 kHz is +2.65 dB at the
 ss corners (cap high) and +3.79 dB at ff_cold (cap low). At ss_cold the core creeps from 1.52 V and snaps on by
 1.54 V, 85 mV under the minimum supply.

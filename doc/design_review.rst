@@ -125,10 +125,54 @@ in it, with a few cases run beside the benches. The results below are from the r
        being the same-way decision at ss_cold. At ss_cold with vref behind 10 kohm to 10 Mohm every decision is
        correct, the slowest 1.08 us at 100 kohm (doc/datasheet.rst).
 
+Review of the drawn macro
+-------------------------
+
+The drawn macro, with all five blocks simulated from their merged extractions, power-down and the assembled
+layout, was read and simulated by one reviewer who had no part in it, and cases that the benches did not hold
+were run beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR10
+     - When pd falls, the second-stage PMOS comes back with pbias while first is still at vss, so out runs to
+       within 0.1 V of vdd for about 3 us (+794 mV at tt). A pd pulse during a trim search then stored a wrong
+       code with done high (3.49 mV left at ss_cold).
+     - High
+     - Not mended in the circuit after four attempts (doc/wakeup.rst). The trim logic drops a search when
+       pd rises and starts it again 64 clock periods after pd falls, and done rises only after a search
+       without pd.
+     - powerdown at every corner prints wake_excursion, our own row of at most 50 mV, pending at 670 to
+       719 mV (extracted, commit 6ad84c9). The logic bench's pd cases end on the right code with done low until
+       the restarted search ends, and fail on the old logic.
+   * - DR12
+     - The op-amp's tail was 41.9 mV into triode at ss_hot on the extraction and 0.2 mV from it at ss_cold, so
+       gm1, the bandwidth and the rejection there hung on vref being exactly vdd/2.
+     - Medium
+     - The tail is W/L 1600 at L 0.5 (40 fingers of 20 um) and mirrors two folding-source fingers through a
+       three-finger diode, so nbias feeds only the DAC and sw_bias.
+     - tail, a command bench that finds the tail in the simulated netlist, at every corner for our own row
+       tail_headroom (at least 50 mV): 77.5 mV at ss_hot, 79 mV at ss_cold and 252 mV at ff_cold (extracted,
+       commit 6ad84c9). At the crossings 46.8 mV at ss_passives_low is listed in doc/crossings.rst. Supply
+       rejection with vref from a clean supply is -34 to -44 dB (doc/datasheet.rst).
+   * - DR13
+     - With the start-up chain disabled, the core reads 0.013 mV and the startup bench still printed a start
+       time of 16.6 us.
+     - Low
+     - The start time is printed only when the core ends at least at half its running level (n Ut ln 8 with
+       n = 1.25).
+     - With startup_pullup_off applied to a copy, startup gives no start time at tt and ss_cold (core 0.05 and
+       0.0001 mV), so the row fails, and the [[fault]] stays caught.
+
 Notes
 -----
 
-The headroom bench (doc/margins.rst) shows the op-amp's tail 36 mV into triode at ss_hot and 82 mV at the
-ss_passives_low crossing, with every row still met there. It loses common-mode and supply rejection at those
-corners, and drift at ss_hot (0.60 mV at worst) stays inside its 2 mV row. Widening the tail would need the
-nbias reference and every mirror on it to change with it, so it is left as it is and recorded here.
+The tail's headroom is now held by a row of its own (DR12). Its earlier note, 36 mV into triode at ss_hot and
+82 mV at the ss_passives_low crossing, was taken on the schematic before that change.

@@ -166,3 +166,32 @@ and the hold decks drew their mismatch in a different order. The drift command f
 1.8 V 0.78 mV away from the searched one in 59 of 60 runs and gave no figure.
 Fix: the buffer comes last in trim_logic and is repeated last in trim_hold, so both decks draw the same devices in
 the same order. drift at tt then gave all 20 samples, the worst 0.68 mV.
+
+The tail ran into triode at the slow corners
+--------------------------------------------
+The tail was W/L 240 at L 1, a mirror of the nbias reference. At ss_hot the pair's source sits 0.18 V above
+vss and the tail needed 0.22 V of Vdsat, so it was 42 mV into triode on the extraction, and 82 mV at the
+ss_passives_low crossing, where low resistors raise the bias current. No row saw it, because the headroom
+bench ran outside CI on the schematic.
+Fix: the tail is W/L 1600 at L 0.5 with its own diode, fed from two folding-source fingers, and the tail bench
+holds Vds - Vdsat to 50 mV at every corner on the extraction. A wider tail on nbias would have moved the DAC's
+unit current with it.
+
+Magic writes perimeters with scale letters
+------------------------------------------
+One dummy finger of the redrawn op-amp came out with a source perimeter of 1287 um, which Magic wrote as
+ps=1.28694k. The merge read numbers with float() and stopped, so the whole-circuit benches had no op-amp netlist.
+Fix: the merge reads SPICE's scale letters (k, meg, m, u, n, p, f and the rest), with a test.
+
+The startup bench timed a dead core
+-----------------------------------
+With the start-up chain disabled, the core sits at 0.013 mV and drifts, and the bench timed its last exit
+from a 5% band of that drift as a start (16.6 us). The planted fault was caught only by that late drift.
+Fix: the start time is printed only when the core ends at least at half of n Ut ln 8 with n = 1.25, so a dead
+core gives no figure and the row fails.
+
+The output jumps when pd falls
+------------------------------
+The second-stage PMOS comes back with pbias while first is still at vss, and first's rise is coupled onto out
+through the Miller capacitor, so out runs 0.7 V above vref for a few hundred ns. Four attempts did not mend it
+and are recorded in doc/wakeup.rst. The trim logic starts a search again after pd, so no wrong code is stored.

@@ -1,0 +1,63 @@
+Wake-up from power-down
+=======================
+
+When pd falls, the bias core restarts in 0.3 to 1.5 us and the op-amp comes back as a closed loop through Cf
+and Rf. The output then has to stay near vref, because the mixer behind it is DC-coupled. Our own row
+wake_excursion holds the peak of |out - vref| after pd falls to 50 mV. It is not met. The powerdown bench on
+the extracted blocks gives 670 to 719 mV at the four CI corners and 686 to 740 mV at the crossings, for
+0.2 to 0.5 us. The row stands in signoff/pending with the three attempts below. The code on the pins is
+kept, and the trim logic starts a search again when pd was high during it (doc/trim.rst), so the jump costs
+settling time but no wrong code.
+
+Why the output jumps
+--------------------
+
+In power-down the first-stage output (first) is held at vss, so that the second stage draws nothing, while
+out is held at vref by the power-down gate in sw_dcfb. The 7 pF Miller capacitor therefore sits at about
+0.9 V. When pd falls, the pbias line comes down within about 0.3 us and turns on the 600 um second-stage
+PMOS at once, while first still has to climb 0.87 V before the second-stage NMOS conducts. Until it does,
+nothing pulls out down, and first's own rise is coupled onto out through the Miller capacitor. The loop
+cannot help, because the first stage is itself still starting. Each fix must therefore bring first near its
+operating point, keep the second stage off while the first stage starts, and then turn the second stage on
+with the loop already closed, without a switch in series with out.
+
+Attempts
+--------
+
+Each attempt was run on a copy of the schematic with the powerdown bench at tt, ss_cold and ff_cold
+(``signoff sim signoff/spelt_whip.toml powerdown --corner C --schematic``), reading the peak of |out - vref|
+after pd falls. None was adopted beyond the first's tail reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Attempt
+     - Peak of \|out - vref\| (tt, ss_cold, ff_cold)
+     - Result
+   * - 1. The tail mirrors pbias instead of nbias, so it cannot drain the folding nodes ahead of the
+       sources, and Cf is held empty in power-down through the reset gate.
+     - 728, 741, 750 mV
+     - The slow tail through Rf and Cf is gone (wake-up 9 to 14 us), the jump is not. The tail reference
+       went in for the tail's headroom.
+   * - 2. As 1, with the second-stage PMOS gate fed from pbias through 100 kohm of res_high_po, so that the
+       load turns on about 0.5 us after the folding sources.
+     - 712, 735, 737 mV
+     - No better. The Miller coupling of first's rise carries out up by itself.
+   * - 3. A delayed copy of pd (a 2 pF MOS capacitor discharged by a nbias-timed sink, 3 to 10 us) that
+       holds first at out, out at inn and the second stage off, so the first stage wakes alone as a follower.
+     - out at vss for 4 us
+     - The first stage alone is non-inverting from inn to first, so that follower is positive feedback and
+       latches. It has no input of the right sign on this macro, since inp is vref.
+   * - 4. first held at out in power-down (Miller capacitor empty), and both second-stage devices ramped
+       over about 5 us (a series NMOS in the NMOS source, its gate on a ramp, and the PMOS gate through an
+       RC from pbias).
+     - 958 mV (tt), 1051 mV (ff_cold)
+     - The loop latched with first at the rail while the NMOS was still starved, then swung out low.
+
+A check beside these, with the DAC's nbias delayed by 1 Mohm and 5 pF in the bench alone, gave 710 and
+734 mV at tt and ff_cold, so the DAC draining the folding nodes is not the cause.
+
+What is left to try is first held at a replica of its operating point (a current-starved diode) with the
+second-stage NMOS source switched, and both second-stage halves released together once pbias has settled,
+or a series switch in out that isolates the mixer until the op-amp has settled.
