@@ -34,10 +34,12 @@ let range_neg_mv = centre - offset[0]
 let mean_step = (offset[63] - offset[0]) / 63
 let steps = offset[1,63] - offset[0,62]
 let min_step_lsb = vecmin(steps) / mean_step
+let centre_step_lsb = (offset[32] - offset[31]) / mean_step
 let offset_untrimmed_mv = centre
 echo "range_pos_mv = $&range_pos_mv"
 echo "range_neg_mv = $&range_neg_mv"
 echo "min_step_lsb = $&min_step_lsb"
+echo "centre_step_lsb = $&centre_step_lsb"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "lsb_mv = $&mean_step"
 wrdata dac_offset.txt offset

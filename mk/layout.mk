@@ -24,6 +24,18 @@ build/merged/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge
 
 merged: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/merged/$(cell).spice))
 
+# merged extraction against Magic's finger by finger, at the two extreme corners (doc/layout.rst)
+FINGERS_SIM = $(SIGNOFF) sim signoff/spelt_whip.toml dac ac stb --corner ss_hot,ff_cold --samples 0 -j 4
+
+# sim exits non-zero on a missed row (gain_1mhz is pending at ff_cold), so the table reads the figures from
+# the run logs and fails on any that is missing.
+.PHONY: fingers
+fingers: merged
+	rm -rf build/signoff/fingers_extracted build/signoff/fingers_merged
+	-$(FINGERS_SIM) -D netlist=extracted --out build/signoff/fingers_extracted
+	-$(FINGERS_SIM) -D netlist=merged --out build/signoff/fingers_merged
+	$(PYTHON) scripts/fingers.py build/signoff/fingers_extracted build/signoff/fingers_merged
+
 # pictures of the layouts for doc/, made by scripts/layout_png.py and committed
 .PHONY: layout-png
 layout-png: $(foreach cell,$(DRAWN),build/gds/$(cell).gds) build/gds/spelt_whip.gds
