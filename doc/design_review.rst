@@ -85,13 +85,20 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
        normal mode at codes 31 and 32, held by our own row trim_shift at 0.4 to
        0.6 LSB of the mean step. It gives 0.476 to 0.517 LSB over the corners. The centre step is the
        major carry and differs from the mean step by up to 18% at the corners (0.38 mV at ff_cold against a
-       mean of 0.46 mV), so the search can leave at most 0.43 mV there (ss_hot).
+       mean of 0.46 mV), so the search can leave at most 0.43 mV there (ss_hot). That deficit was an
+       artefact of merging the fingers to the summed width with nf, and on the drawn devices the centre step
+       is 0.995 LSB at ss_hot and 0.996 LSB at ff_cold (DR11). On 945f48b, with the fingers merged as
+       drawn, residual gives 0.59 and 0.65 of its budget at tt and ss_hot (at most 0.32 mV at ss_hot) and shift
+       0.498 to 0.508 LSB over the four corners (``signoff sim signoff/spelt_whip.toml residual shift`` with no
+       samples).
 
 Review of the landed circuit
 ----------------------------
 
 The landed circuit, with sw_opamp and sw_trimdac drawn, was read and simulated by one reviewer who had no part
-in it, with a few cases run beside the benches. The results below are from the runs named in each row.
+in it, with a few cases run beside the benches. The results below are from the runs named in each row. DR11
+was found later, when the merged extraction was first compared with Magic's extraction finger by finger away
+from tt.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +131,18 @@ in it, with a few cases run beside the benches. The results below are from the r
      - trimstep at every corner in the same run gives 0.17 to 0.57 us against our own 1.5 us row, the slowest
        being the same-way decision at ss_cold. At ss_cold with vref behind 10 kohm to 10 Mohm every decision is
        correct, the slowest 1.08 us at 100 kohm (doc/datasheet.rst).
+   * - DR11
+     - scripts/merge_fingers.py wrote a device's fingers as one instance of the summed width with nf, and the
+       schematics did the same. The kit takes the corner threshold shift from the instance's whole w, so the
+       merged DAC's centre step was 0.823 LSB against 0.996 on the extraction finger by finger at ff_cold and
+       1.124 against 0.995 at ss_hot. At tt, the only corner compared, the two agreed.
+     - Medium
+     - Identical fingers are merged into one instance of the finger's own w and l with m=N mult=N and the
+       mean junction geometry, and every multi-finger schematic device is written so with its drawn finger.
+     - ``make fingers`` on 945f48b (dac, ac and stb at ss_hot and ff_cold, no samples) gives the same ranges,
+       smallest and centre steps, gain at 1 MHz and phase margins on both netlists to every printed digit,
+       against up to 17.4% off in the centre step with the old merge (doc/layout.rst). The known-answer tests
+       in tests/test_merge_fingers.py hold the merge to this form.
 
 Notes
 -----

@@ -166,3 +166,18 @@ and the hold decks drew their mismatch in a different order. The drift command f
 1.8 V 0.78 mV away from the searched one in 59 of 60 runs and gave no figure.
 Fix: the buffer comes last in trim_logic and is repeated last in trim_hold, so both decks draw the same devices in
 the same order. drift at tt then gave all 20 samples, the worst 0.68 mV.
+
+Merged fingers lost the corner shift of the drawn device
+--------------------------------------------------------
+scripts/merge_fingers.py first wrote a device's fingers as one instance of the summed width with nf, and the
+schematics wrote their multi-finger devices the same way. The models bin on w/nf, so at tt the merged netlist
+gave the same figures as Magic's extraction finger by finger, and tt was the only corner where the two had been
+compared. The kit computes the corner threshold shift from the instance's whole w, however (delvto = swx_vth
+(0.008 8/l + 0.992)(0.035 7/w + 0.965)(0.001 56/(w l) + 0.999) for nfet_01v8), so bit 5 of the DAC as w=32 nf=32
+had a smaller shift than its 32 unit fingers. With no mismatch samples, the dac bench gave a centre step of
+0.823 LSB against 0.996 at ff_cold and 1.124 against 0.995 at ss_hot, and ranges of 14.78 and 14.81 mV against
+15.34 and 15.37 mV at ff_cold.
+Fix: identical fingers are merged into one instance of the finger's own w and l with m=N mult=N and the mean
+junction geometry of the fingers, and every multi-finger device in the schematics is written in that form with
+the drawn finger. ``make fingers`` compares the two netlists at ss_hot and ff_cold (doc/layout.rst), and they now
+agree to every printed digit.

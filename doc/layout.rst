@@ -159,13 +159,115 @@ Extraction and simulation
 
 Each block's own configuration simulates Magic's capacitance extraction as it is. The whole-circuit
 configuration (signoff/spelt_whip.toml) takes the same extraction with the parallel fingers of each device merged
-into one multi-finger instance and the shorted dummies dropped, by scripts/merge_fingers.py, which the sign-off
-matches against the schematic. The merge keeps each finger's width (the models bin on w/nf), sums the junction
-areas and perimeters by terminal, and keeps every capacitor and resistor. With capacitance only, every finger of
-a device sits on the same four nets, so the merged netlist is the same circuit. When only sw_opamp and sw_trimdac were drawn,
-one whole run at tt (``signoff sim signoff/spelt_whip.toml whole --corner tt --samples 0``) gave a gain of
-5.9922 dB on both the merged and the unmerged extraction, and trimmed offsets of 2.9 and 1.3 uV. Mismatch in the kit scales with
-the summed area, as it does for separate fingers.
+and the shorted dummies dropped, by scripts/merge_fingers.py, and the sign-off matches it against the schematic.
+Fingers of the same model, nets, w and l become one instance of the finger's own w and l with m=N mult=N and the
+mean junction geometry of the fingers, with the drain and source sides kept on their nets. ngspice multiplies
+the instance by m, and the kit divides the mismatch draw by sqrt(mult), as it would for N separate fingers. Every
+capacitor and resistor is kept as extracted. With capacitance only, every finger of a device sits on the same four
+nets, so the merged netlist is the same circuit. The schematics write each multi-finger device the same way, with
+the drawn finger (for example xm1 is w=5 l=0.5 m=40 mult=40, and bit 5 of the DAC is w=1 l=2 m=32 mult=32).
+
+Note that a merge to the summed width with nf is not the same circuit away from tt. The models bin on w/nf, but
+the corner threshold shift is computed from the instance's whole w, so such a netlist moves the DAC's steps at ss
+and ff (doc/failures.rst).
+
+We compare the merged netlist with Magic's extraction finger by finger with ``make fingers``. It runs the dac, ac
+and stb benches at ss_hot and ff_cold with no mismatch samples, once with ``-D netlist=extracted`` (which points the
+configuration's ``extracted`` at build/extracted/) and once on the merged netlists, and prints the figures side by
+side with scripts/fingers.py. The script fails when a figure is missing or the two differ by more than 1% (0.01 dB
+for the gain). The table below is from ``make fingers`` on 945f48b. The last column is the earlier merge to the
+summed width with nf (scripts/merge_fingers.py of 11e211c run by hand on the same extraction), simulated the same
+way for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Finger by finger
+     - Merged, m and mult
+     - Merged, summed w and nf
+   * - range above centre (mV)
+     - ss_hot
+     - 20.841
+     - 20.841
+     - 21.439
+   * - range above centre (mV)
+     - ff_cold
+     - 15.342
+     - 15.342
+     - 14.783
+   * - range below centre (mV)
+     - ss_hot
+     - 21.360
+     - 21.360
+     - 21.988
+   * - range below centre (mV)
+     - ff_cold
+     - 15.371
+     - 15.371
+     - 14.810
+   * - smallest step (LSB)
+     - ss_hot
+     - 0.9850
+     - 0.9850
+     - 0.9560
+   * - smallest step (LSB)
+     - ff_cold
+     - 0.9960
+     - 0.9960
+     - 0.8230
+   * - centre step, code 31 to 32 (LSB)
+     - ss_hot
+     - 0.9949
+     - 0.9949
+     - 1.1243
+   * - centre step, code 31 to 32 (LSB)
+     - ff_cold
+     - 0.9961
+     - 0.9961
+     - 0.8230
+   * - gain at 1 MHz (dB)
+     - ss_hot
+     - 5.0194
+     - 5.0194
+     - 5.0194
+   * - gain at 1 MHz (dB)
+     - ff_cold
+     - 7.0388
+     - 7.0388
+     - 7.0388
+   * - phase margin, normal mode (deg)
+     - ss_hot
+     - 84.85
+     - 84.85
+     - 84.88
+   * - phase margin, normal mode (deg)
+     - ff_cold
+     - 81.46
+     - 81.46
+     - 81.42
+   * - phase margin, follower mode (deg)
+     - ss_hot
+     - 83.35
+     - 83.35
+     - 83.39
+   * - phase margin, follower mode (deg)
+     - ff_cold
+     - 78.98
+     - 78.98
+     - 78.92
+
+The merged netlist agrees with the extraction to every digit that the benches print. The gain at 1 MHz is set by
+the capacitors, and the phase margin moves by less than 0.1% even with the summed width. The DAC is where that
+merge did harm, because its 1 um units are where the shift depends most on w (the factor 0.035 7/w + 0.965 is
+1.21 for one unit and 0.97 for w=32).
+
+The merge is for simulation time. One whole run at ss_hot (``signoff sim signoff/spelt_whip.toml whole --corner
+ss_hot --samples 0``), repeated on its own deck with ngspice's ``rusage all`` on one thread of a shared machine, took
+36.6 s with the summed-width merge and 30.7 s with m and mult (1,341 equations in both, 10,781 and 10,570 accepted
+time points). The sign-off command as a whole used 43.5 and 51.2 s of CPU for the same two runs, including the
+netlist match and the .lib read, so the difference between the two forms is within the load of the machine.
 
 .. list-table::
    :header-rows: 1
