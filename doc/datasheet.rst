@@ -202,7 +202,7 @@ from ``make integration`` and ``signoff run`` on 2026-12-23.
      - ss_hot
      - powerdown
    * - Area of the macro
-     - 232.1 by 235.6 um (54,687 um2)
+     - 235.6 by 245.6 um (57,861 um2)
      -
      - signoff/spelt_whip_macro.toml
 
@@ -519,5 +519,5 @@ Layout
 .. image:: layout_sw_opamp.png
 .. image:: layout_sw_dcfb.png
 
-The macro is 232.1 by 235.6 um. Every block is drawn and extracted (capacitance only): sw_opamp (114.5 by 90.5 um), sw_dcfb (150.5 by 103.5 um),
+The macro is 235.6 by 245.6 um. Every block is drawn and extracted (capacitance only): sw_opamp (118.0 by 100.5 um), sw_dcfb (150.5 by 103.5 um),
 sw_bias (62.9 by 85.0 um), sw_trimdac (92.1 by 24.4 um) and sw_latch (18.7 by 32.2 um). See doc/layout.rst.

@@ -98,7 +98,8 @@ The configurations are signoff/spelt_whip.toml (every locked row, kind models, a
 extracted layouts), one configuration of kind analog for each drawn block (DRC, LVS and one row on the block
 alone), and signoff/spelt_whip_macro.toml for the assembled macro (DRC, LVS, the LEF abstract, and the gain and
 noise on its extraction). A pin pd powers the macro down (doc/datasheet.rst). The documents are in doc/: the datasheet, the production trim procedure, the layouts, the design review,
-the crossings of the ranges, the margins, the gain window and the design failures met on the way.
+the crossings of the ranges, the margins, the gain window, the wake-up from power-down and the design failures
+met on the way.
 
 ## Tools
 
@@ -115,6 +116,7 @@ that everything that failed is listed in signoff/pending.
     make gds        # the layouts of the five blocks, into build/gds/
     make macro      # the assembled macro and its LEF, into build/gds/ and build/lef/
     make merged     # their extractions with the fingers merged, into build/merged/
+    make fingers    # the merged extraction against Magic's finger by finger at ss_hot and ff_cold (doc/layout.rst)
     make crossings  # the block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
     make headroom   # the op-amp's headroom on the schematic, outside CI (doc/margins.rst)
     make integration # supply rejection and start-up supply at the four corners, outside CI (doc/datasheet.rst)
