@@ -53,16 +53,20 @@ def table(config, report, pending):
         if item is None or f"spec.{name}" not in figures:
             raise MarginError(f"the report has no figure for {name}")
         match = WHERE.search(item["text"])
-        if match is None:
+        if item["status"] == "error":
+            # The sign-off could not judge the row (an out_of_reach that names no record), so no corner is given.
+            where, status = "not judged", "error"
+        elif match is None:
             raise MarginError(f"{name}: no corner in {item['text']!r}")
-        status = "met" if item["status"] == "pass" else "missed"
+        else:
+            where, status = match[1], "met" if item["status"] == "pass" else "missed"
         if row.get("stretch"):
             status += " (stretch)"
         if name in waiting:
             status += ", pending"
         label = name if name in locked else f"{name} (own)"
         found.append((label, limit(row), f"{figures[f'spec.{name}']['value']:.4g}", row.get("unit", ""),
-                      match[1], status))
+                      where, status))
     return found
 
 

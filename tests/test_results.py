@@ -40,3 +40,14 @@ def test_a_row_missing_from_the_report_fails(tmp_path):
 def test_a_missing_report_fails(tmp_path, capsys):
     assert results.main([str(CASE / "demo.toml"), str(tmp_path / "none.json"), str(CASE / "pending"), "rst"]) == 1
     assert capsys.readouterr().out.startswith("error:")
+
+
+def test_a_row_the_signoff_could_not_judge_is_printed_as_an_error(tmp_path):
+    data = json.loads((CASE / "report.json").read_text())
+    for item in data["checks"]["spec"]["items"]:
+        if item["name"] == "gain":
+            item["status"], item["text"] = "error", "out_of_reach of gain: there is no file attempt 1"
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    found = results.table(CASE / "demo.toml", tmp_path / "report.json", CASE / "pending")
+    assert found[0] == ("gain", "at least 5, at most 7", "7.04", "dB", "not judged", "error, pending")
+    assert found[1][5] == "met (stretch)"
