@@ -87,6 +87,23 @@ clean-clone `.ci/run` of 4b4cb0a took 13 minutes 43 s on 8 cores. In the same ru
 configuration gives 5.021 to 7.040 dB at 1 MHz over tt, ss_cold and ff_cold (7.040 dB at ff_cold, pending for the
 same spread) and at most 5.60 nV/rtHz at 10 MHz.
 
+### Release verdicts
+
+`signoff run --release` was run on each configuration of d1895b6 on 2026-12-23, outside CI. The last lines were:
+
+| Configuration | Verdict as printed | Open |
+|---|---|---|
+| spelt_whip | not recorded | the run was stopped after 28 minutes in its drift and whole benches, unfinished |
+| spelt_whip_macro | SIGNOFF OPEN spelt_whip_macro (not signed off): 5 passed; open: spec | macro_gain_1mhz at 7.04 dB, out of reach with three records |
+| sw_opamp | SIGNOFF PASS sw_opamp: 6 passed | |
+| sw_bias | SIGNOFF PASS sw_bias: 5 passed | |
+| sw_dcfb | SIGNOFF PASS sw_dcfb: 5 passed | |
+| sw_trimdac | SIGNOFF PASS sw_trimdac: 5 passed | |
+| sw_latch | SIGNOFF PASS sw_latch: 5 passed | |
+
+spelt_whip cannot pass at a release while wake_excursion is pending, and its two locked gain rows are not judged
+until the lock's out_of_reach names the records in doc/attempts/.
+
 ## Blocks
 
 | Block | File | Content |
