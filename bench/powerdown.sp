@@ -52,10 +52,10 @@ let pd_current_ua = abs(pd_current) * 1e6
 let core_off_mv = core_off * 1e3
 let offset_final_mv = offset_final * 1e3
 let wakeup_us = (woken - 30.001u) * 1e6
+let wake_excursion_mv = wake_excursion * 1e3
 echo "pd_current_ua = $&pd_current_ua"
 echo "core_off_mv = $&core_off_mv"
 echo "offset_final_mv = $&offset_final_mv"
-let wake_excursion_mv = wake_excursion * 1e3
 echo "wakeup_us = $&wakeup_us"
 echo "wake_excursion_mv = $&wake_excursion_mv"
 .endc
