@@ -151,7 +151,7 @@ were run beside them.
        within 0.1 V of vdd for about 3 us (+794 mV at tt). A pd pulse during a trim search then stored a wrong
        code with done high (3.49 mV left at ss_cold).
      - High
-     - Not mended in the circuit after four attempts (doc/wakeup.rst). The trim logic drops a search when
+     - Not mended in the circuit after five attempts (doc/wakeup.rst). The trim logic drops a search when
        pd rises and starts it again 64 clock periods after pd falls, and done rises only after a search
        without pd.
      - powerdown at every corner prints wake_excursion, our own row of at most 50 mV, pending at 670 to

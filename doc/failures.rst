@@ -193,7 +193,7 @@ core gives no figure and the row fails.
 The output jumps when pd falls
 ------------------------------
 The second-stage PMOS comes back with pbias while first is still at vss, and first's rise is coupled onto out
-through the Miller capacitor, so out runs 0.7 V above vref for a few hundred ns. Four attempts did not mend it
+through the Miller capacitor, so out runs 0.7 V above vref for a few hundred ns. Five attempts did not mend it
 and are recorded in doc/wakeup.rst. The trim logic starts a search again after pd, so no wrong code is stored.
 
 Merged fingers lost the corner shift of the drawn device

@@ -5,7 +5,7 @@ When pd falls, the bias core restarts in 0.3 to 1.5 us and the op-amp comes back
 and Rf. The output then has to stay near vref, because the mixer behind it is DC-coupled. Our own row
 wake_excursion holds the peak of |out - vref| after pd falls to 50 mV. It is not met. The powerdown bench on
 the extracted blocks gives 670 to 719 mV at the four CI corners and 686 to 740 mV at the crossings, for
-0.2 to 0.5 us. The row stands in signoff/pending with the three attempts below. The code on the pins is
+0.2 to 0.5 us. The row stands in signoff/pending with the five attempts below. The code on the pins is
 kept, and the trim logic starts a search again when pd was high during it (doc/trim.rst), so the jump costs
 settling time but no wrong code.
 
@@ -55,9 +55,19 @@ after pd falls. None was adopted beyond the first's tail reference.
      - 958 mV (tt), 1051 mV (ff_cold)
      - The loop latched with first at the rail while the NMOS was still starved, then swung out low.
 
+   * - 5. A delayed copy of pd (as in 3) that, until it falls, opens series switches in both second-stage
+       sources, holds first on a replica of its operating point (one folding-source finger into a diode of
+       1/30 of the second-stage NMOS) and holds out and inn on inp. All are released on one edge.
+     - 252, 445, 267 mV
+     - The best so far, but not adopted. The second stage goes from nothing to 1.8 mA within a few ns, and
+       a replica 16 mV off the needed gate voltage leaves a 10% current imbalance that slews out for the
+       5 ns the loop needs. Slowing the release edges (4 and 20 um gates on the drivers) gave 350 to
+       1250 mV, since a half-on second stage drags vref through the clamps, and holding out a little longer
+       than the rest let first run to a rail. It would also add about 25 devices to sw_opamp.
+
 A check beside these, with the DAC's nbias delayed by 1 Mohm and 5 pF in the bench alone, gave 710 and
 734 mV at tt and ff_cold, so the DAC draining the folding nodes is not the cause.
 
-What is left to try is first held at a replica of its operating point (a current-starved diode) with the
-second-stage NMOS source switched, and both second-stage halves released together once pbias has settled,
-or a series switch in out that isolates the mixer until the op-amp has settled.
+What is left to try is a series switch in out that isolates the mixer until the op-amp has settled as a
+follower, at the cost of a switch in the signal path, or a class-AB second stage whose quiescent current does
+not have to be built up from nothing on every wake-up.

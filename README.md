@@ -81,7 +81,7 @@ The gain rows miss at ff_cold because cap_mim_m3_1 spreads 2.02 dB over its corn
 Three attempts are recorded in doc/gain_window.rst, one file each in doc/attempts/. The locked rows carry them as
 out_of_reach, but as text, while the sign-off reads out_of_reach as the paths of three records, so it could not
 judge the two rows (not judged, error). Both stay in signoff/pending with their best figures. wake_excursion, our
-own row on the output's jump when pd falls, misses at every corner after four attempts (doc/wakeup.rst) and is
+own row on the output's jump when pd falls, misses at every corner after five attempts (doc/wakeup.rst) and is
 pending too. The worst margins corner by corner in doc/margins.rst are from an earlier run (b306c44). The
 clean-clone `.ci/run` of 4b4cb0a took 13 minutes 43 s on 8 cores. In the same run the assembled macro's own
 configuration gives 5.021 to 7.040 dB at 1 MHz over tt, ss_cold and ff_cold (7.040 dB at ff_cold, pending for the
@@ -89,11 +89,11 @@ same spread) and at most 5.60 nV/rtHz at 10 MHz.
 
 ### Release verdicts
 
-`signoff run --release` was run on each configuration of d1895b6 on 2026-12-23, outside CI. The last lines were:
+`signoff run --release` was run on each configuration on 2026-12-23, outside CI: spelt_whip on e98f31a (11 minutes 54 s on 8 cores), the others on d1895b6. The last lines were:
 
 | Configuration | Verdict as printed | Open |
 |---|---|---|
-| spelt_whip | not recorded | the run was stopped after 28 minutes in its drift and whole benches, unfinished |
+| spelt_whip | SIGNOFF FAIL spelt_whip (not signed off): 2 passed; failed: spec | wake_excursion at 719 mV; gain_1mhz and function_gain_corners not judged (error), because the lock's out_of_reach names no record files |
 | spelt_whip_macro | SIGNOFF OPEN spelt_whip_macro (not signed off): 5 passed; open: spec | macro_gain_1mhz at 7.04 dB, out of reach with three records |
 | sw_opamp | SIGNOFF PASS sw_opamp: 6 passed | |
 | sw_bias | SIGNOFF PASS sw_bias: 5 passed | |
@@ -101,8 +101,9 @@ same spread) and at most 5.60 nV/rtHz at 10 MHz.
 | sw_trimdac | SIGNOFF PASS sw_trimdac: 5 passed | |
 | sw_latch | SIGNOFF PASS sw_latch: 5 passed | |
 
-spelt_whip cannot pass at a release while wake_excursion is pending, and its two locked gain rows are not judged
-until the lock's out_of_reach names the records in doc/attempts/.
+The plain run accepts what is listed in signoff/pending, and the release run refuses it. spelt_whip fails at a
+release for two reasons. wake_excursion is pending and not out of reach. The two locked gain rows are not judged
+until the lock's out_of_reach names the records in doc/attempts/. Nothing was eased to make the release pass.
 
 ## Blocks
 
