@@ -1,6 +1,10 @@
 """The results table of the README or the datasheet, from a signoff run's report.json.
 
     python3 scripts/results.py CONFIG REPORT_JSON PENDING markdown|rst
+    python3 scripts/results.py summary CONFIG REPORT_JSON PENDING MACRO_CONFIG MACRO_REPORT_JSON PENDING
+
+The summary is the datasheet's first table: the locked rows of the first configuration and every row of the
+second, as RST.
 """
 
 import json
@@ -44,7 +48,8 @@ def table(config, report, pending):
         if match:
             items[match[1]] = {"name": match[1], "status": "pass" if match[2] == "met" else "fail", "text": match[3]}
     figures = spec.get("figures", {})
-    locked = {row["name"] for row in rows(Path(config).parent / f"{data['name']}.limits.toml")}
+    lock = Path(config).parent / f"{data['name']}.limits.toml"
+    locked = {row["name"] for row in rows(lock)} if lock.is_file() else set()
     waiting = pending_rows(pending, data["name"])
     found = []
     for row in rows(config):
@@ -83,14 +88,25 @@ def rst(found):
     return "\n".join(lines) + "\n"
 
 
+def summary(specification, macro):
+    """The first table's rows, from two table() results."""
+    return [cells for cells in specification if not cells[0].endswith("(own)")] + macro
+
+
 def main(argv):
     try:
-        config, report, pending, form = argv
-        if form not in ("markdown", "rst"):
-            raise ValueError
-        found = table(config, report, pending)
+        if argv[:1] == ["summary"]:
+            if len(argv) != 7:
+                raise ValueError
+            found, form = summary(table(*argv[1:4]), table(*argv[4:7])), "rst"
+        else:
+            config, report, pending, form = argv
+            if form not in ("markdown", "rst"):
+                raise ValueError
+            found = table(config, report, pending)
     except ValueError:
         print("usage: results.py CONFIG REPORT_JSON PENDING markdown|rst")
+        print("       results.py summary CONFIG REPORT_JSON PENDING MACRO_CONFIG MACRO_REPORT_JSON PENDING")
         return 2
     except (MarginError, KeyError, json.JSONDecodeError) as error:
         print(f"error: {error}")

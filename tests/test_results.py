@@ -51,3 +51,16 @@ def test_a_row_the_signoff_could_not_judge_is_printed_as_an_error(tmp_path):
     found = results.table(CASE / "demo.toml", tmp_path / "report.json", CASE / "pending")
     assert found[0] == ("gain", "at least 5, at most 7", "7.04", "dB", "not judged", "error, pending")
     assert found[1][5] == "met (stretch)"
+
+
+def test_summary_takes_the_locked_rows_and_every_row_of_the_macro():
+    specification = results.table(CASE / "demo.toml", CASE / "report.json", CASE / "pending")
+    macro = results.table(CASE / "demo_macro.toml", CASE / "demo_macro_report.json", CASE / "pending")
+    found = results.summary(specification, macro)
+    assert [cells[0] for cells in found] == ["gain", "width", "macro_noise (own)"]
+    assert found[2] == ("macro_noise (own)", "at most 10", "5.6", "nV/rtHz", "tt", "met")
+
+
+def test_summary_with_a_missing_pair_fails(capsys):
+    assert results.main(["summary", str(CASE / "demo.toml"), str(CASE / "report.json"), str(CASE / "pending")]) == 2
+    assert capsys.readouterr().out.startswith("usage:")
