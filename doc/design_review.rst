@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, and each finding below came with a failing case. A
-second reading of the plan added R1 and R2. The results are from ``signoff run signoff/spelt_whip.toml`` on the
-schematic, with 20 mismatch samples where the row asks for them, unless another run is named.
+second reading of the plan added R1 and R2. Unless another run is named, the results are from ``signoff run
+signoff/spelt_whip.toml`` in the clean-clone .ci/run of c07bbd5 (2026-12-23), with all five blocks extracted and
+20 mismatch samples where the row asks for them.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +21,7 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
      - High
      - Each bit starts with zero high, so the output settles as a follower at the threshold. The inn to vref
        gate is LVT, 290 ohm at ss_cold, the clock is 1 MHz and trim_search waits SETTLE = 3 periods per bit.
-     - trimstep at every corner gives 0.16 to 0.49 us against our own 1.5 us row (2.42 us at ss_cold before
+     - trimstep at every corner gives 0.16 to 0.59 us against our own 1.5 us row (2.42 us at ss_cold before
        the gate was made LVT, see doc/failures.rst). whole at every corner with 20 samples trims every sample.
    * - DR2
      - cap_mim_m3_1 moves +12.0% and -11.4% over the cap corners, a 2.03 dB spread against the 2.0 dB gain
@@ -41,13 +42,13 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
      - gm/Id of the pair rises at -40 C, so a 14.5 mV range at 27 C would fall to about 11 mV.
      - Medium
      - The range is set to about 17 mV at 27 C.
-     - dac at every corner. The smallest range is 13.5 mV (above centre) and 13.7 mV (below) at ss_cold.
+     - dac at every corner. The smallest range is 13.4 mV (above centre) and 13.5 mV (below) at ss_cold.
    * - DR5
      - At ff_cold the crossover rises faster than the second pole, and ratios budgeted at typical would leave
        50 to 54 degrees.
      - Medium
      - The pole ratios are sized at typical for ff_cold.
-     - stb at every corner gives 79.9 degrees at worst (ff_cold, follower mode) and 82.2 in normal mode there.
+     - stb at every corner gives 78.2 degrees at worst (ff_cold, follower mode) and 80.6 in normal mode there.
    * - DR6
      - The whole and drift runs set the length of CI.
      - Low
@@ -60,20 +61,22 @@ schematic, with 20 mismatch samples where the row asks for them, unless another 
        of it in the matrix load) and the drift run 32 s (29.2 s search, 2.7 s hold), each on one thread with
        ngspice's ``rusage all`` on the decks of the signoff run of 2026-12-23. That signoff run of
        spelt_whip.toml took 12 minutes 56 s on 8 cores, and the whole clean-clone .ci/run 15 minutes 18 s, against 43 minutes before. With power-down and the
-       assembled macro's configuration added, the clean-clone .ci/run of b306c44 took 14 minutes 14 s.
+       assembled macro's configuration added, the clean-clone .ci/run of b306c44 took 14 minutes 14 s. With the
+       fingers merged with m and mult, the tail bench and the wake-up row, the clean-clone .ci/run of c07bbd5
+       took 12 minutes 51 s on 8 cores.
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low
      - The budget is 1.76 mV, and drift holds the code at all four combinations of 1.62 or 1.98 V and
        -40 or 85 C, with the temperatures checked in its logs.
-     - drift at tt, ss_hot and ff_cold with 20 samples. The worst is 0.80 mV at ff_cold (sample 7).
+     - drift at tt, ss_hot and ff_cold with 20 samples. The worst is 0.76 mV at ss_hot (sample 10).
    * - R1
      - With zero high the reset gate shorts Cf, beta rises towards 1 and a 300 ohm gate would leave about
        8 degrees in the follower, negative at ff_cold.
      - High
      - About 10 kohm of res_high_po is in series with the reset gate, so Cf still sets beta at crossover.
      - stb runs the follower mode at every corner too, held by our own row follower_phase_margin at 55 degrees.
-       It gives 79.9 to 86.8 degrees.
+       It gives 78.2 to 86.4 degrees.
    * - R2
      - A half-unit sink moves the comparison by a quarter LSB, and on the wrong node it would leave 1.25 LSB.
      - High
@@ -116,9 +119,8 @@ in it, with a few cases run beside the benches. The results below are from the r
      - lowband at every corner, held by our own rows lowband_shift (at most 0.2 mV), lowband_hd2 and lowband_hd3
        (at most -60 dBc). On the old circuit the bench gives -2.22 mV and -51.8 dBc at ss_cold
        (``signoff sim signoff/spelt_whip.toml lowband --corner ss_cold`` on a copy of the landed commit).
-       With the fix, lowband at every corner in ``signoff run signoff/spelt_whip.toml`` (all five blocks
-       extracted, 2026-12-23) gives a shift of at most 0.003 mV (ss_cold), HD2 of at most -103 dBc and HD3 of at
-       most -112 dBc (ss_hot).
+       With the fix, lowband at every corner gives a shift of at most 0.003 mV (ss_cold), HD2 of at most
+       -103.5 dBc and HD3 of at most -112.4 dBc (ss_hot).
    * - DR9
      - Each decision drags vref through Cf while inn is tied to it, and trimstep only ran the decision opposite
        to the previous push, which gets a head start. Behind 50 kohm vref is still 13 to 15 mV off when the
@@ -126,9 +128,9 @@ in it, with a few cases run beside the benches. The results below are from the r
      - Medium
      - trimstep runs four rounds: a full push either way followed by a 0.1 mV decision the other way and the
        same way, and trim_decide takes the slowest. The datasheet states the vref source impedances run.
-     - trimstep at every corner in the same run gives 0.17 to 0.57 us against our own 1.5 us row, the slowest
+     - trimstep at every corner gives 0.16 to 0.59 us against our own 1.5 us row, the slowest
        being the same-way decision at ss_cold. At ss_cold with vref behind 10 kohm to 10 Mohm every decision is
-       correct, the slowest 1.08 us at 100 kohm (doc/datasheet.rst).
+       correct, the slowest 1.07 us at 100 kohm (doc/datasheet.rst, on c07bbd5).
 
 Review of the drawn macro
 -------------------------

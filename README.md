@@ -28,7 +28,7 @@ switches the macro off, holding out at vref, and the code stays on its pins.
 
 ## Results
 
-Figures from `signoff run signoff/spelt_whip.toml` run by `.ci/run` on a clean clone of 4b4cb0a on 2026-12-23, at tt, ss_hot,
+Figures from `signoff run signoff/spelt_whip.toml` run by `.ci/run` on a clean clone of c07bbd5 on 2026-12-23, at tt, ss_hot,
 ss_cold and ff_cold, with 20 fixed-seed mismatch samples where a row asks for them. All five blocks are simulated
 from Magic's capacitance extraction of their layouts, each device's fingers merged as one instance of the drawn finger with m and mult, plus the estimated wiring
 between blocks, so every transistor figure below is of extracted silicon. The model, logic and flow rows come
@@ -82,8 +82,8 @@ Three attempts are recorded in doc/gain_window.rst, one file each in doc/attempt
 out_of_reach, but as text, while the sign-off reads out_of_reach as the paths of three records, so it could not
 judge the two rows (not judged, error). Both stay in signoff/pending with their best figures. wake_excursion, our
 own row on the output's jump when pd falls, misses at every corner after five attempts (doc/wakeup.rst) and is
-pending too. The worst margins corner by corner in doc/margins.rst are from an earlier run (b306c44). The
-clean-clone `.ci/run` of 4b4cb0a took 13 minutes 43 s on 8 cores. In the same run the assembled macro's own
+pending too. The worst margins corner by corner are in doc/margins.rst, from the same run. The
+clean-clone `.ci/run` of c07bbd5 took 12 minutes 51 s on 8 cores. In the same run the assembled macro's own
 configuration gives 5.021 to 7.040 dB at 1 MHz over tt, ss_cold and ff_cold (7.040 dB at ff_cold, pending for the
 same spread) and at most 5.60 nV/rtHz at 10 MHz.
 
