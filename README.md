@@ -89,17 +89,17 @@ same spread) and at most 5.60 nV/rtHz at 10 MHz.
 
 ### Release verdicts
 
-`signoff run --release` was run on each configuration on 2026-12-23, outside CI: spelt_whip on e98f31a (11 minutes 54 s on 8 cores), the others on d1895b6. The last lines were:
+`signoff run --release` was run on each configuration of 41c0b05 on 2026-12-23, outside CI. The last lines were:
 
 | Configuration | Verdict as printed | Open |
 |---|---|---|
-| spelt_whip | SIGNOFF FAIL spelt_whip (not signed off): 2 passed; failed: spec | wake_excursion at 719 mV; gain_1mhz and function_gain_corners not judged (error), because the lock's out_of_reach names no record files |
-| spelt_whip_macro | SIGNOFF OPEN spelt_whip_macro (not signed off): 5 passed; open: spec | macro_gain_1mhz at 7.04 dB, out of reach with three records |
-| sw_opamp | SIGNOFF PASS sw_opamp: 6 passed | |
-| sw_bias | SIGNOFF PASS sw_bias: 5 passed | |
-| sw_dcfb | SIGNOFF PASS sw_dcfb: 5 passed | |
-| sw_trimdac | SIGNOFF PASS sw_trimdac: 5 passed | |
-| sw_latch | SIGNOFF PASS sw_latch: 5 passed | |
+| spelt_whip | SIGNOFF FAIL spelt_whip (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals | wake_excursion at 719 mV; gain_1mhz and function_gain_corners not judged (error), because the lock's out_of_reach names no record files |
+| spelt_whip_macro | SIGNOFF OPEN spelt_whip_macro (not signed off): 5 passed; open: spec; not applicable: rebuilt, goals, faults | macro_gain_1mhz at 7.04 dB, out of reach with three records |
+| sw_opamp | SIGNOFF PASS sw_opamp: 6 passed; not applicable: lef, rebuilt, goals | |
+| sw_bias | SIGNOFF PASS sw_bias: 5 passed; not applicable: lef, rebuilt, goals, faults | |
+| sw_dcfb | SIGNOFF PASS sw_dcfb: 5 passed; not applicable: lef, rebuilt, goals, faults | |
+| sw_trimdac | SIGNOFF PASS sw_trimdac: 5 passed; not applicable: lef, rebuilt, goals, faults | |
+| sw_latch | SIGNOFF PASS sw_latch: 5 passed; not applicable: lef, rebuilt, goals, faults | |
 
 The plain run accepts what is listed in signoff/pending, and the release run refuses it. spelt_whip fails at a
 release for two reasons. wake_excursion is pending and not out of reach. The two locked gain rows are not judged
