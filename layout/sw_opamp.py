@@ -366,26 +366,46 @@ comp = resistor_ends["comp"]
 rect("met3", resistor_x + rw / 2 - 0.3, comp - 0.3, cap_x, comp + 0.3)
 
 
-# power-down pull-down on first, right of the Miller resistor, its gate in met2 down to the pd pin
+# power-down pull-downs on first and ntail, right of the Miller resistor, gates on one met2 line to the pd pin
 pw, pl = PULLDOWN["w"], PULLDOWN["l"]
+
+
+def pulldown(x, y):
+    """An NMOS of PULLDOWN size with its gate pad below it, on the pd line; returns drain x, source x, centre y."""
+    drain_x, source_x, gate_x, middle = x + SD / 2, x + SD * 1.5 + pl, x + SD, y + pw / 2
+    rect("diff", x, y, x + 2 * SD + pl, y + pw)
+    rect("nsdm", x - 0.125, y - 0.125, x + 2 * SD + pl + 0.125, y + pw + 0.125)
+    for contact_x in (drain_x, source_x):
+        square("licon", contact_x, middle, CONTACT)
+        square("mcon", contact_x, middle, 0.17)
+        rect("li", contact_x - CONTACT / 2, y + 0.04, contact_x + CONTACT / 2, y + pw - 0.04)
+    pad_x, pad_y = gate_x - 0.05, y - 0.51
+    rect("poly", gate_x, pad_y - 0.2, gate_x + pl, y + pw + 0.13)
+    rect("poly", pad_x - 0.25, pad_y - 0.2, gate_x + pl, pad_y + 0.2)
+    rect("li", pad_x - 0.085, pad_y - 0.165, pad_x + 0.085, pad_y + 0.165)
+    for layer, size in (("licon", CONTACT), ("npc", 0.37), ("mcon", 0.17), ("met1", 0.32), ("via1", 0.15)):
+        square(layer, pad_x, pad_y, size)
+    return drain_x, source_x, middle, pad_x, pad_y
+
+
 down_x, down_y = resistor_x + rw + 1.2, resistor_ends["first"] - pw / 2
-drain_x, source_x, gate_x, middle = down_x + SD / 2, down_x + SD * 1.5 + pl, down_x + SD, down_y + pw / 2
-rect("diff", down_x, down_y, down_x + 2 * SD + pl, down_y + pw)
-rect("nsdm", down_x - 0.125, down_y - 0.125, down_x + 2 * SD + pl + 0.125, down_y + pw + 0.125)
-for x in (drain_x, source_x):
-    square("licon", x, middle, CONTACT)
-    square("mcon", x, middle, 0.17)
-    rect("li", x - CONTACT / 2, down_y + 0.04, x + CONTACT / 2, down_y + pw - 0.04)
+drain_x, source_x, middle, pad_x, pad_y = pulldown(down_x, down_y)
 rail_y = min((tap["y"] for tap in taps if tap["type"] == "n"), key=lambda y: abs(y - down_y))
 rect("met1", resistor_x + rw / 2, middle - 0.145, drain_x + 0.13, middle + 0.145)
 rect("met1", source_x - 0.13, rail_y - 0.2, source_x + 0.13, middle + 0.145)
 rect("met1", rows["mirror"]["width"] - 0.1, rail_y - 0.2, source_x + 0.13, rail_y + 0.2)
-pad_x, pad_y, edge = gate_x - 0.05, down_y - 0.51, cap_y - 0.2
-rect("poly", gate_x, pad_y - 0.2, gate_x + pl, down_y + pw + 0.13)
-rect("poly", pad_x - 0.25, pad_y - 0.2, gate_x + pl, pad_y + 0.2)
-rect("li", pad_x - 0.085, pad_y - 0.165, pad_x + 0.085, pad_y + 0.165)
-for layer, size in (("licon", CONTACT), ("npc", 0.37), ("mcon", 0.17), ("met1", 0.32), ("via1", 0.15)):
-    square(layer, pad_x, pad_y, size)
+
+# The ntail pull-down sits level with the tail row's ntail bus, which is carried past the row to meet its drain.
+ntail_bus = rows["tail"]["levels"]["ntail"]
+ntail_y = (ntail_bus[0] + ntail_bus[1]) / 2
+ntail_drain, ntail_source, ntail_middle, _, _ = pulldown(down_x, ntail_y - pw / 2)
+via_x = rows["tail"]["width"] + 0.6
+rect("met2", rows["tail"]["width"] - 0.1, ntail_bus[0], via_x + 0.2, ntail_bus[1])
+square("via1", via_x, ntail_middle, 0.15)
+rect("met1", via_x - 0.16, ntail_middle - 0.145, ntail_drain + 0.13, ntail_middle + 0.145)
+rect("met1", ntail_source - 0.13, ntail_middle - 0.145, ntail_source + 0.13, rail_y + 0.2)
+
+edge = cap_y - 0.2
 rect("met2", pad_x - 0.15, edge, pad_x + 0.15, pad_y + 0.16)
 square("via2", pad_x, edge + 0.5, 0.2)
 for layer in ("met3", "met3_pin"):

@@ -37,8 +37,10 @@ xmp5 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=30 mult=30 ad=2.9 
 xcc out comp sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 xrz comp first sky130_fd_pr__res_generic_po w=1 l=3
 
-* power-down pull-down
-* It holds xmn5 off, so out is left to the power-down gate in sw_dcfb.
+* power-down pull-downs
+* xnpd holds xmn5 off, so out is left to the power-down gate in sw_dcfb. xntd takes xmtp's leakage, which
+* the tail's diode would otherwise mirror 13 times into the tail (2.4 uA at ff, 1.98 V, 85 C).
 xnpd first pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xntd ntail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sw_opamp
