@@ -27,7 +27,7 @@ xdut vdd 0 inn out vref clk trim zero code5 code4 code3 code2 code1 code0 dec pd
 * Current from a transient, 20 to 28 us, after the ramp and the pin have settled.
 * Wake-up from pd falling to the last exit of the core current from 5% of its final value and of the
 * output from 0.8 mV of its final offset, both taken over the last 2 us. The excursion is the peak of
-* |out - vref| after pd falls.
+* |out - vref| after pd falls, and its duration the time from its first rise above 50 mV to its last fall.
 .control
 save v(xdut.xbias.core_r) v(out) v(vref) i(vdd)
 tran 5n 90u 0 20n
@@ -40,6 +40,12 @@ meas tran core_final avg core from=88u to=90u
 meas tran offset_final avg offset from=88u to=90u
 let excursion = abs(offset)
 meas tran wake_excursion max excursion from=30.001u to=90u
+let excursion_us = 0
+if wake_excursion gt 0.05
+  meas tran excursion_from when excursion = 0.05 rise = 1 from=30.001u
+  meas tran excursion_to when excursion = 0.05 fall = last from=30.001u
+  let excursion_us = (excursion_to - excursion_from) * 1e6
+end
 let core_error = abs(core / core_final - 1)
 let offset_error = abs(offset - offset_final) * 1e3
 meas tran core_at when core_error = 0.05 cross = last from=30u
@@ -58,4 +64,5 @@ echo "core_off_mv = $&core_off_mv"
 echo "offset_final_mv = $&offset_final_mv"
 echo "wakeup_us = $&wakeup_us"
 echo "wake_excursion_mv = $&wake_excursion_mv"
+echo "wake_excursion_us = $&excursion_us"
 .endc

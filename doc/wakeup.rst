@@ -3,11 +3,15 @@ Wake-up from power-down
 
 When pd falls, the bias core restarts in 0.3 to 1.5 us and the op-amp comes back as a closed loop through Cf
 and Rf. The output then has to stay near vref, because the mixer behind it is DC-coupled. Our own row
-wake_excursion holds the peak of |out - vref| after pd falls to 50 mV. It is not met. The powerdown bench on
-the extracted blocks gives 670 to 719 mV at the four CI corners and 686 to 740 mV at the crossings, for
-0.2 to 0.5 us. The row stands in signoff/pending with the five attempts below. The code on the pins is
-kept, and the trim logic starts a search again when pd was high during it (doc/trim.rst), so the jump costs
-settling time but no wrong code.
+wake_excursion limits the peak of \|out - vref\| after pd falls to 50 mV, and the adopted design does not meet
+it. The powerdown bench on the extracted blocks gives 670 to 719 mV at the four CI corners (718.5 mV at ff_cold
+in the clean-clone CI run of c07bbd5) and 686 to 740 mV at the crossings, for a few hundred ns. The code on the
+pins is kept, and the trim logic starts a search again when pd was high during it (Production trim, Power-down
+during a search), so the jump costs settling time but no wrong code.
+
+After the five attempts below, the design review takes the row as out of reach (Review of the release
+candidate, Decision on DR10). The row keeps its 50 mV limit and stays printed as unmet in signoff/pending, with
+718.5 mV as the adopted design's figure and attempt 5 as the best attempt.
 
 Why the output jumps
 --------------------
@@ -21,12 +25,22 @@ cannot help, because the first stage is itself still starting. Each fix must the
 operating point, keep the second stage off while the first stage starts, and then turn the second stage on
 with the loop already closed, without a switch in series with out.
 
+In the receiver
+---------------
+
+Because the jump is not mended in the macro, the receiver must keep it from the mixer. After pd falls, the
+mixer is held off, or its output ignored, until the wake-up time has passed. The row wakeup bounds that time at
+50 us, and the datasheet gives its figure at each corner. The power-down section of the datasheet also gives
+the peak of the excursion and its duration at each corner.
+
 Attempts
 --------
 
 Each attempt was run on a copy of the schematic with the powerdown bench at tt, ss_cold and ff_cold
-(``signoff sim signoff/spelt_whip.toml powerdown --corner C --schematic``), reading the peak of |out - vref|
-after pd falls. None was adopted beyond the first's tail reference.
+(``signoff sim signoff/spelt_whip.toml powerdown --corner C --schematic``) on 2026-12-23, reading the peak of
+\|out - vref\| after pd falls. None was adopted beyond the first's tail reference. The row is taken as out of
+reach on these five attempts, and each has a record numbered as in the table, from
+doc/attempts/wake_excursion_1.rst to doc/attempts/wake_excursion_5.rst.
 
 .. list-table::
    :header-rows: 1

@@ -1,16 +1,17 @@
 # Block benches at the crossings of the ranges, outside CI; logs and a summary in build/crossings/
 
-CROSSINGS := ff_hot_low ss_cold_high ss_passives_low ff_passives_high
-CROSSING_BENCHES := ac stb startup dac latch trimstep shift
+CROSSINGS := ff_hot_low ff_hot_high ss_cold_high ss_passives_low ff_passives_high
+CROSSING_BENCHES := ac stb startup dac latch trimstep shift lowband powerdown tail
+CROSSING_CORES ?= 4
 
 .PHONY: crossings
-crossings: build/trim_search.vvp
+crossings: build/trim_search.vvp merged
 	@mkdir -p build/crossings
-	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim crossings/spelt_whip_crossings.toml $$bench --corner $$corner --samples 0 \
-	    > build/crossings/$${bench}_$$corner.log 2>&1 || status=1; \
-	done; done; \
-	grep -h '^row ' build/crossings/*.log | sort > build/crossings/summary.txt; \
+	@status=0; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/spelt_whip_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    -j $(CROSSING_CORES) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	done; \
+	for corner in $(CROSSINGS); do grep -h '^row ' build/crossings/$$corner.log; done > build/crossings/summary.txt; \
 	cat build/crossings/summary.txt; exit $$status
 
 # Headroom of the op-amp's current sources and cascodes on the schematic, at every corner, outside CI
