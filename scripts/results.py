@@ -65,6 +65,8 @@ def table(config, report, pending):
             raise MarginError(f"{name}: no corner in {item['text']!r}")
         else:
             where, status = match[1], "met" if item["status"] == "pass" else "missed"
+            if item["status"] != "pass" and item.get("may_stand"):
+                status += ", out of reach"
         if row.get("stretch"):
             status += " (stretch)"
         if name in waiting:

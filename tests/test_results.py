@@ -53,6 +53,16 @@ def test_a_row_the_signoff_could_not_judge_is_printed_as_an_error(tmp_path):
     assert found[1][5] == "met (stretch)"
 
 
+def test_a_row_recorded_as_out_of_reach_says_so(tmp_path):
+    data = json.loads((CASE / "report.json").read_text())
+    for item in data["checks"]["spec"]["items"]:
+        if item["name"] == "gain":
+            item["may_stand"] = True
+    (tmp_path / "report.json").write_text(json.dumps(data))
+    found = results.table(CASE / "demo.toml", tmp_path / "report.json", CASE / "pending")
+    assert found[0] == ("gain", "at least 5, at most 7", "7.04", "dB", "ff_cold", "missed, out of reach, pending")
+
+
 def test_summary_takes_the_locked_rows_and_every_row_of_the_macro():
     specification = results.table(CASE / "demo.toml", CASE / "report.json", CASE / "pending")
     macro = results.table(CASE / "demo_macro.toml", CASE / "demo_macro_report.json", CASE / "pending")
