@@ -193,8 +193,9 @@ core gives no figure and the row fails.
 The output jumps when pd falls
 ------------------------------
 The second-stage PMOS comes back with pbias while first is still at vss, and first's rise is coupled onto out
-through the Miller capacitor, so out runs 0.7 V above vref for a few hundred ns. Five attempts did not mend it
-and are recorded in doc/wakeup.rst. The trim logic starts a search again after pd, so no wrong code is stored.
+through the Miller capacitor, so out runs 0.7 V above vref and stays more than 50 mV off for a few us. Five
+attempts did not mend it, each recorded in doc/attempts/, and the row is taken as out of reach (doc/wakeup.rst).
+The trim logic starts a search again after pd, so no wrong code is stored.
 
 Merged fingers lost the corner shift of the drawn device
 --------------------------------------------------------
@@ -210,3 +211,13 @@ Fix: identical fingers are merged into one instance of the finger's own w and l 
 junction geometry of the fingers, and every multi-finger device in the schematics is written in that form with
 the drawn finger. ``make fingers`` compares the two netlists at ss_hot and ff_cold (doc/layout.rst), and they now
 agree to every printed digit.
+
+The tail mirrored leakage in power-down
+---------------------------------------
+When the tail got its own reference (xmtp into the diode xmtd on ntail), ntail was left without a pull-down in
+power-down. pbias at vdd leaves the 40 um LVT xmtp leaking, and the diode mirrored that leakage about 13 times
+into the tail, so the powerdown bench gave 2.40 uA at ff, 1.98 V, 85 C against our own 2 uA row. That crossing
+was in neither the CI corners nor the crossings, where the worst point was ff_hot_low at 1.71 uA.
+Fix: a pd-gated 0.42/0.5 NMOS pulls ntail to vss, as xnpd does for first, and ff_hot_high is a crossing. The same
+bench now gives 1.92 uA there. What is left is mostly the plain off current of the LVT PMOS, 0.54 uA of it in the
+second-stage load alone.
