@@ -12,6 +12,7 @@ export WORK_HOME ?= $(PROJECT)/build/flow
 export VERILOG_FILES = $(PROJECT)/rtl/trim_search.sv
 export SDC_FILE = $(PROJECT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export SYNTH_CANONICALIZE_TCL = $(PROJECT)/flow/canonicalize.tcl
 
 # Corners
 # Without CORNERS the flow times and repairs at typical only, so the slow and fast Liberty are listed and
