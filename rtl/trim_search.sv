@@ -4,8 +4,10 @@
 // For each bit from the MSB down, the trial code is applied with zero high for ZERO periods, so the
 // amplifier settles as a follower, then with zero low for SETTLE periods, after which a high latch decision
 // clears the bit, and DISCHARGE periods with zero high empty the feedback capacitor before done rises.
-// A search during which pd goes high is abandoned and starts again from the MSB WAKE periods after pd falls,
-// so no decision is taken while the amplifier wakes up. In idle, load takes a stored code from code_in instead.
+// pd, seen directly on an edge or through a flag that it sets at once and a two-flop synchroniser, abandons
+// the search, which starts again from the MSB WAKE periods after the last edge that saw either, so that even a
+// pulse between two edges leaves no decision taken while the amplifier was off or waking up.
+// In idle, load takes a stored code from code_in instead.
 module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter int DISCHARGE = 2,
                      parameter int WAKE = 64)
   (input logic clk, rst_n, start, load, input logic [5:0] code_in, input logic dec, input logic pd,
@@ -14,6 +16,7 @@ module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter
   localparam int STEP = ZERO > SETTLE ? (ZERO > DISCHARGE ? ZERO : DISCHARGE) : (SETTLE > DISCHARGE ? SETTLE : DISCHARGE);
   localparam int LONGEST = WAKE > STEP ? WAKE : STEP;
   localparam int WIDTH = $clog2(LONGEST + 1);
+  localparam int STAGES = 2;
 
   typedef enum logic [2:0] {IDLE, FOLLOW, COMPARE, DISCHARGING, WAKING} phase_t;
 
@@ -21,6 +24,34 @@ module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter
   logic [WIDTH-1:0] count;
   logic [5:0] trial;
   logic [5:0] decided;
+  logic capture;
+  logic caught;
+  logic [STAGES-1:0] seen;
+  logic halt;
+
+  // pd since the last edge
+  // pd sets the flag without the clock, so a pulse between two edges is kept for the synchroniser. The
+  // synthesis frontend takes one asynchronous load for each flop, so set and reset share one here, with the
+  // reset winning, and the flow maps it to a set-reset flop. Icarus applies that load only when capture
+  // rises, so a change of rst_n while pd is high reaches the flag at the next clock edge in simulation.
+  assign capture = pd || !rst_n;
+
+  always_ff @(posedge clk or posedge capture)
+    if (capture)
+      caught <= rst_n;
+    else
+      caught <= 1'b0;
+
+  // Synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      seen <= '0;
+    else
+      seen <= {seen[STAGES-2:0], caught};
+
+  // pd is also taken directly, so the search stops at the first edge that sees it high. An edge close to a
+  // pd transition can then update the state only in part, and the synchronised flag overwrites it later.
+  assign halt = pd || seen[STAGES-1];
 
   // A high decision means the output went above vref, so the code is too high
   assign decided = dec ? code & ~trial : code;
@@ -34,9 +65,9 @@ module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter
       trim <= 1'b0;
       zero <= 1'b0;
       done <= 1'b0;
-    end else if (pd && (phase != IDLE || start)) begin
+    end else if (halt && (phase != IDLE || start)) begin
       // Power-down abandons a search, or holds back one being started, and the wait restarts on every edge
-      // until pd falls
+      // until pd and the flag are both low
       phase <= WAKING;
       count <= WIDTH'(WAKE - 1);
       trial <= 6'b100000;

@@ -38,6 +38,7 @@ module trim_search_model_tb;
   int cases = 0;
 
   int jump_left = 0;
+  logic pd_seen = 1'b0;
 
   trim_search dut (.*);
   spelt_whip_model model (.*, .dec(latched));
@@ -47,18 +48,24 @@ module trim_search_model_tb;
   int bit_periods = dut.ZERO + dut.SETTLE;
   int search_periods = 6 * (dut.ZERO + dut.SETTLE) + dut.DISCHARGE;
   int wake_periods = dut.WAKE;
+  int stages = dut.STAGES;
   real lsb = model.LSB_V;
   real shift = model.SHIFT_LSB;
   real vos = model.VOS_V;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Wake-up jump
-  always @(posedge clk)
-    if (pd)
+  // Wake-up jump, after any pd since the last edge, as a pulse between two edges turns the macro off too
+  always @(posedge pd)
+    pd_seen = 1'b1;
+
+  always @(posedge clk) begin
+    if (pd_seen)
       jump_left <= JUMP_PERIODS;
     else if (jump_left > 0)
       jump_left <= jump_left - 1;
+    pd_seen = pd;
+  end
 
   assign dec = pd || jump_left > 0 ? 1'b1 : latched;
 
@@ -107,10 +114,18 @@ module trim_search_model_tb;
     return untrimmed + lsb * (value - 31.5);
   endfunction
 
-  // One search, with start or load pulsed at chosen edges and pd high for pd_periods edges from pd_at;
-  // negative means never
+  // First edge after a time in ns from the start edge; no pd edge is placed on a clock edge
+  function automatic int edge_after(input real at);
+    return $rtoi($floor(at / PERIOD)) + 1;
+  endfunction
+
+  // One search, with start or load pulsed at chosen edges, and pd high either for pd_periods edges from
+  // pd_at or from pulse_at for pulse_width ns after the start edge; negative means never. An edge that sees
+  // pd abandons the search, and otherwise the synchronised flag does so stages edges after the first edge
+  // past the fall. The search starts again wake_periods after that edge.
   task automatic search(input real untrimmed, input int start_at = -1, input int load_at = -1,
-                        input int pd_at = -1, input int pd_periods = 0);
+                        input int pd_at = -1, input int pd_periods = 0, input real pulse_at = -1.0,
+                        input real pulse_width = 0.0);
     real scale = code_scale(untrimmed);
     int raw = $rtoi($floor(scale));
     int expected = clamp(raw);
@@ -119,7 +134,11 @@ module trim_search_model_tb;
     int neighbour = clamp(fraction < 0.5 ? raw - 1 : raw + 1);
     real to_step = lsb * (fraction < 0.5 ? fraction : 1.0 - fraction);
     int finish = -1;
-    int restart = pd_at < 0 ? 0 : pd_at + pd_periods - 1 + wake_periods;
+    bit powered_down = pd_at >= 0 || pulse_at >= 0.0;
+    real rise = pulse_at >= 0.0 ? pulse_at : (pd_at - 0.5) * PERIOD;
+    real fall = pulse_at >= 0.0 ? pulse_at + pulse_width : rise + pd_periods * PERIOD;
+    int abandon_at = edge_after(rise) < edge_after(fall) ? edge_after(rise) : edge_after(fall) + stages;
+    int restart = powered_down ? edge_after(fall) + stages + wake_periods : 0;
     int active = -1;
     real residual;
     string label = $sformatf("search from %0.4f mV", untrimmed * 1.0e3);
@@ -129,6 +148,8 @@ module trim_search_model_tb;
       label = {label, $sformatf(" with load at period %0d", load_at)};
     if (pd_at >= 0)
       label = {label, $sformatf(" with pd high from period %0d for %0d periods", pd_at, pd_periods)};
+    if (pulse_at >= 0.0)
+      label = {label, $sformatf(" with pd high from %0.0f to %0.0f ns", pulse_at, pulse_at + pulse_width)};
     cases++;
 
     offset = untrimmed - vos;
@@ -137,12 +158,20 @@ module trim_search_model_tb;
       start = n == 0 || n == start_at;
       load = n == load_at;
       code_in = load ? ~6'(expected) : 6'b000000;
-      pd = n >= pd_at && n < pd_at + pd_periods;
+      if (n == 0 && powered_down)
+        fork
+          begin
+            #(PERIOD / 2.0 + rise);
+            pd = 1'b1;
+            #(fall - rise);
+            pd = 1'b0;
+          end
+        join_none
       @(posedge clk);
       #1;
       if (done === 1'b1 && finish < 0)
         finish = n;
-      if (pd_at >= 0 && n >= pd_at && n < restart && (trim !== 1'b0 || zero !== 1'b0) && active < 0)
+      if (powered_down && n >= abandon_at && n < restart && (trim !== 1'b0 || zero !== 1'b0) && active < 0)
         active = n;
     end
     start = 1'b0;
@@ -150,7 +179,7 @@ module trim_search_model_tb;
     code_in = 6'b000000;
     pd = 1'b0;
 
-    if (pd_at >= 0)
+    if (powered_down)
       check(active < 0, $sformatf("%s: trim or zero high at period %0d, before the search restarts at period %0d",
                                   label, active, restart));
 
@@ -192,14 +221,21 @@ module trim_search_model_tb;
                     normal_residual(untrimmed, value) * 1.0e3));
   endtask
 
-  // pd pulsed in idle with the clock running leaves the code and done alone
-  task automatic power_down_idle(input int periods);
+  // pd pulsed in idle with the clock running leaves the code and done alone. A pulse_width in ns puts a
+  // pulse between two edges instead of whole periods.
+  task automatic power_down_idle(input int periods, input real pulse_width = 0.0);
     logic [5:0] kept = code;
     logic was_done = done;
     cases++;
     @(negedge clk);
-    pd = 1'b1;
-    repeat (periods) @(negedge clk);
+    if (pulse_width > 0.0) begin
+      #(PERIOD / 8);
+      pd = 1'b1;
+      #(pulse_width);
+    end else begin
+      pd = 1'b1;
+      repeat (periods) @(negedge clk);
+    end
     pd = 1'b0;
     repeat (wake_periods + 2) @(posedge clk);
     #1;
@@ -259,6 +295,18 @@ module trim_search_model_tb;
     search(-1.3e-3, -1, -1, 6 * bit_periods + 1, 2);
     search(11.2e-3, -1, -1, 0, 3);
 
+    // Short pd pulses between two edges: in bit 4's compare window, over most of that period, in a follow
+    // period, just after the start edge and just before the last decision
+    search(-8.7e-3, -1, -1, -1, 0, 5.35 * PERIOD, 300.0);
+    search(4.6e-3, -1, -1, -1, 0, 5.1 * PERIOD, 800.0);
+    search(-1.3e-3, -1, -1, -1, 0, 8.35 * PERIOD, 300.0);
+    search(11.2e-3, -1, -1, -1, 0, 0.65 * PERIOD, 300.0);
+    search(-14.2e-3, -1, -1, -1, 0, (6 * bit_periods - 0.65) * PERIOD, 300.0);
+
+    // Short pd pulses over a rising edge, in a compare window and in the discharge
+    search(2.5e-3, -1, -1, -1, 0, (2 * bit_periods + 1.85) * PERIOD, 300.0);
+    search(-6.3e-3, -1, -1, -1, 0, (6 * bit_periods + 0.85) * PERIOD, 300.0);
+
     // Start and load while the search waits for the wake-up are ignored
     search(-8.7e-3, 4 * bit_periods + 50, -1, 4 * bit_periods + 2, 40);
     search(6.1e-3, -1, 2 * bit_periods + 30, 2 * bit_periods + 2, 20);
@@ -267,6 +315,7 @@ module trim_search_model_tb;
     power_down_idle(10);
     load_code(0.6e-3, 6'b011101);
     power_down_idle(3);
+    power_down_idle(0, 300.0);
 
     // Reset in mid-search
     offset = 9.9e-3 - vos;
@@ -287,6 +336,22 @@ module trim_search_model_tb;
 
     // The search runs again after the reset
     search(9.9e-3);
+
+    // A reset between a short pd pulse and the next edge clears the flag, so a search right after it runs
+    // without the wait. The wake-up jump is cleared after that edge, as only the logic is checked here.
+    @(negedge clk);
+    #(PERIOD / 8);
+    pd = 1'b1;
+    #300;
+    pd = 1'b0;
+    #20;
+    rst_n = 1'b0;
+    #20;
+    rst_n = 1'b1;
+    @(posedge clk);
+    #1;
+    jump_left = 0;
+    search(-3.4e-3);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failed);

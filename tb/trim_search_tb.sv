@@ -23,6 +23,7 @@ module trim_search_tb;
   real offsets[22] = '{-40.0, -31.6, -31.5, -31.4, -20.3, -10.51, -10.49, -0.51, -0.5, -0.49, 0.0,
                        0.49, 0.5, 0.51, 7.7, 15.0, 30.49, 30.51, 31.4, 31.5, 31.6, 40.0};
   int jump_left = 0;
+  logic pd_seen = 1'b0;
   int passed = 0;
   int failed = 0;
 
@@ -33,13 +34,19 @@ module trim_search_tb;
   int bit_periods = dut.ZERO + dut.SETTLE;
   int search_periods = 6 * (dut.ZERO + dut.SETTLE) + dut.DISCHARGE;
   int wake_periods = dut.WAKE;
+  int stages = dut.STAGES;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Comparator, registered on the clock like the latch
-  always_ff @(posedge clk) begin
-    jump_left <= pd ? JUMP_PERIODS : jump_left > 0 ? jump_left - 1 : 0;
-    dec <= pd || jump_left > 0 ? 1'b1 : offset_lsb + real'(code) - 31.5 > 0.0;
+  // Comparator, registered on the clock like the latch. A pd pulse between two edges turns the amplifier off
+  // too, so the comparator takes any pd since the last edge.
+  always @(posedge pd)
+    pd_seen = 1'b1;
+
+  always @(posedge clk) begin
+    jump_left <= pd_seen ? JUMP_PERIODS : jump_left > 0 ? jump_left - 1 : 0;
+    dec <= pd_seen || jump_left > 0 ? 1'b1 : offset_lsb + real'(code) - 31.5 > 0.0;
+    pd_seen = pd;
   end
 
   function automatic void check(input bit ok, input string what);
@@ -83,12 +90,24 @@ module trim_search_tb;
     return {1'b1, n % bit_periods < zero_periods, above | 6'd1 << bit_index, 1'b0};
   endfunction
 
-  // One search, with start or load pulsed at chosen edges and pd high for pd_periods edges from pd_at;
-  // negative means never. After pd the search starts again wake_periods after the last edge with pd high.
+  // First edge after a time in ns from the start edge; no pd edge is placed on a clock edge
+  function automatic int edge_after(input real at);
+    return $rtoi($floor(at / PERIOD)) + 1;
+  endfunction
+
+  // One search, with start or load pulsed at chosen edges, and pd high either for pd_periods edges from
+  // pd_at or from pulse_at for pulse_width ns after the start edge; negative means never. An edge that sees
+  // pd abandons the search, and otherwise the synchronised flag does so stages edges after the first edge
+  // past the fall. The search starts again wake_periods after that edge.
   task automatic search(input real offset, input int start_at = -1, input int load_at = -1,
-                        input logic [5:0] load_code = 6'b010101, input int pd_at = -1, input int pd_periods = 0);
+                        input logic [5:0] load_code = 6'b010101, input int pd_at = -1, input int pd_periods = 0,
+                        input real pulse_at = -1.0, input real pulse_width = 0.0);
     logic [5:0] result = expected_code(offset);
-    int restart = pd_at < 0 ? 0 : pd_at + pd_periods - 1 + wake_periods;
+    bit powered_down = pd_at >= 0 || pulse_at >= 0.0;
+    real rise = pulse_at >= 0.0 ? pulse_at : (pd_at - 0.5) * PERIOD;
+    real fall = pulse_at >= 0.0 ? pulse_at + pulse_width : rise + pd_periods * PERIOD;
+    int abandon_at = edge_after(rise) < edge_after(fall) ? edge_after(rise) : edge_after(fall) + stages;
+    int restart = powered_down ? edge_after(fall) + stages + wake_periods : 0;
     string miss = "";
     logic [8:0] seen, wanted;
     string label = $sformatf("search from %0.2f LSB", offset);
@@ -98,16 +117,26 @@ module trim_search_tb;
       label = {label, $sformatf(" with load at period %0d", load_at)};
     if (pd_at >= 0)
       label = {label, $sformatf(" with pd high from period %0d for %0d periods", pd_at, pd_periods)};
+    if (pulse_at >= 0.0)
+      label = {label, $sformatf(" with pd high from %0.0f to %0.0f ns", pulse_at, pulse_at + pulse_width)};
 
     @(negedge clk);
     offset_lsb = offset;
     start = 1'b1;
-    pd = pd_at == 0 && pd_periods > 0;
+    if (powered_down)
+      fork
+        begin
+          #(PERIOD / 2.0 + rise);
+          pd = 1'b1;
+          #(fall - rise);
+          pd = 1'b0;
+        end
+      join_none
     for (int n = 0; n <= restart + search_periods + 2; n++) begin
       @(posedge clk);
       #1;
       seen = {trim, zero, code, done};
-      if (pd_at < 0 || n < pd_at)
+      if (!powered_down || n < abandon_at)
         wanted = expected_outputs(n, result);
       else if (n < restart)
         wanted = {1'b0, 1'b0, 6'b100000, 1'b0};
@@ -120,7 +149,6 @@ module trim_search_tb;
       start = n + 1 == start_at;
       load = n + 1 == load_at;
       code_in = load ? load_code : 6'b000000;
-      pd = n + 1 >= pd_at && n + 1 < pd_at + pd_periods;
     end
     start = 1'b0;
     load = 1'b0;
@@ -183,6 +211,18 @@ module trim_search_tb;
     search(15.0, -1, -1, , 6 * bit_periods + 1, 1);
     search(7.7, -1, -1, , 0, 2);
 
+    // Short pd pulses between two edges: in bit 4's compare window, over most of that period, in a follow
+    // period, just after the start edge and just before the last decision
+    search(-12.7, -1, -1, , -1, 0, 5.35 * PERIOD, 300.0);
+    search(15.0, -1, -1, , -1, 0, 5.1 * PERIOD, 800.0);
+    search(7.7, -1, -1, , -1, 0, 8.35 * PERIOD, 300.0);
+    search(30.49, -1, -1, , -1, 0, 0.65 * PERIOD, 300.0);
+    search(-0.49, -1, -1, , -1, 0, (6 * bit_periods - 0.65) * PERIOD, 300.0);
+
+    // Short pd pulses over a rising edge, in a compare window and in the discharge
+    search(-20.3, -1, -1, , -1, 0, (2 * bit_periods + 1.85) * PERIOD, 300.0);
+    search(3.3, -1, -1, , -1, 0, (6 * bit_periods + 0.85) * PERIOD, 300.0);
+
     // Start and load while the search waits for the wake-up are ignored
     search(-20.3, 4 * bit_periods + 60, -1, , 4 * bit_periods + 2, 40);
     search(-0.49, -1, 30, 6'b111111, 10, 20);
@@ -196,6 +236,17 @@ module trim_search_tb;
     #1;
     check(code === expected_code(-0.49) && done === 1'b1 && trim === 1'b0 && zero === 1'b0,
           $sformatf("pd in idle leaves code %b done %b trim %b zero %b", code, done, trim, zero));
+
+    // So does a short pulse between two edges
+    @(negedge clk);
+    #(PERIOD / 8);
+    pd = 1'b1;
+    #300;
+    pd = 1'b0;
+    repeat (wake_periods + 2) @(posedge clk);
+    #1;
+    check(code === expected_code(-0.49) && done === 1'b1 && trim === 1'b0 && zero === 1'b0,
+          $sformatf("short pd in idle leaves code %b done %b trim %b zero %b", code, done, trim, zero));
 
     // Reset in mid-search
     @(negedge clk);
@@ -216,6 +267,23 @@ module trim_search_tb;
 
     // The search runs again after the reset
     search(9.9);
+
+    // A reset between a short pd pulse and the next edge clears the flag, so a search right after it runs
+    // without the wait. The comparator's wake-up jump is cleared after that edge, as only the logic is
+    // checked here.
+    @(negedge clk);
+    #(PERIOD / 8);
+    pd = 1'b1;
+    #300;
+    pd = 1'b0;
+    #20;
+    rst_n = 1'b0;
+    #20;
+    rst_n = 1'b1;
+    @(posedge clk);
+    #1;
+    jump_left = 0;
+    search(-5.2);
 
     $display("%0d passed, %0d failed", passed, failed);
     // Icarus prints nothing on either call, so the summary stays the last line
