@@ -109,6 +109,25 @@ clock-tree step adds, whose output has no net. Fix: flow/run.py excuses only dri
 connected driver without parasitics. ORFS's make rules track the RTL and the SDC but not config.mk, so the
 script also removes build/flow before every run to avoid reusing old results.
 
+A pd pulse between two clock edges went unseen
+----------------------------------------------
+trim_search read pd only on rising clk edges, while pd switches the blocks off at once. A 0.8 us pulse between
+two edges in the compare window of bit 4 left the search running, and the decisions taken while the amplifier
+woke up were stored with done high. With the testbench's comparator, a search from 15 LSB then ended on code 0
+instead of 16.
+Fix: pd also sets a flag without the clock, which reaches the logic through a two-flop synchroniser, and the wait
+restarts on every edge that sees pd or the flag. The search now starts again on the 67th edge after pd falls,
+three periods later than before for a pd that covers an edge.
+
+The flow could not map the pd flag
+----------------------------------
+The flag has an asynchronous set and reset. read_slang accepts only one asynchronous load for each flop, so both
+share one, and dfflibmap leaves such a flop unmapped, which failed synthesis. Mapped through dfflibmap as a
+set-reset flop, its Q_N drove a net with no load, which the timing run of flow/run.py rejected as a driver
+without parasitics.
+Fix: a synthesis hook in the flow configuration legalises that one flop to a set-reset flop before synthesis and
+places it as dfbbp with Q_N left open.
+
 The Rf gate rectified long-wave tones
 -------------------------------------
 The gate that opens Rf in trim mode sat at the out end of Rf, so its source followed the output swing. At

@@ -33,7 +33,7 @@ Pins
      - copies code_in into the code register, sampled while idle
    * - pd
      - input
-     - powers the macro down when high, sampled by the logic on rising clk edges
+     - powers the macro down when high, and any pulse abandons a running search
    * - code_in[5:0]
      - input
      - stored code for load
@@ -73,17 +73,33 @@ falls, and the output is back within 0.8 mV of its offset at most 30.2 us later 
 Power-down during a search
 --------------------------
 
-pd should stay low for the whole search. If it is raised while a search runs, the search is abandoned at the
-next rising clk edge. trim and zero fall, code goes back to 100000 and done stays low. The logic then waits for
-64 clk periods (WAKE in rtl/trim_search.sv) after the last edge that saw pd high and runs the whole search again
-from the centre code, as if start had been raised. The wait is there because the output swings for up to 50 us
-after pd falls (doc/datasheet.rst), and a decision taken in that time would store a wrong code with done high.
+pd should stay low for the whole search. If it is raised while a search runs, the search is abandoned. trim and
+zero fall, code goes back to 100000 and done stays low. The logic then waits for 64 clk periods (the WAKE
+parameter of trim_search) and runs the whole search again from the centre code, as if start had been raised.
+The wait is there because the output swings for up to 50 us after pd falls (see the datasheet), and a decision
+taken in that time would store a wrong code with done high.
 
-At 1 MHz the new search starts 63 to 64 us after pd falls and done rises 26 us later, so 89 to 90 us after pd
-falls. For example, in a search whose start edge is at 0 us, a pd pulse from 9.5 to 11.5 us (in the third bit)
-gives done at 101 us instead of 26 us. start and load are ignored while the logic waits, and a start taken with
-pd high waits in the same way. The tester only needs to keep the clock running and wait for done. Outside a
-search pd leaves code and done alone.
+The logic sees pd in two ways. A rising clk edge at which pd is high abandons the search at once. pd also sets
+a flag without the clock, which reaches the logic through a two-flop synchroniser, so a pulse between two edges
+is never missed, however short it is. Such a pulse abandons the search on the third rising edge after pd falls,
+and the search runs on until then. Either way the logic sees pd for the last time on the third edge after pd
+falls, and the wait starts there. The new search therefore starts on the 67th rising edge after pd falls and
+done rises 26 periods later, which at 1 MHz is 66 to 67 us and 92 to 93 us after pd falls.
+
+For example, a search started on the edge at 7.5 us normally ends with done at 33.5 us. A pd pulse from 12.6 to
+13.4 us falls between the edges at 12.5 and 13.5 us, in the compare window of bit 4. The search runs on at 13.5
+and 14.5 us, is abandoned at 15.5 us and starts again at 79.5 us, and done rises at 105.5 us. A pulse from 9.6
+to 11.6 us covers the edges at 10.5 and 11.5 us, so it abandons the search at 10.5 us. It falls before the edge
+at 12.5 us, so the search starts again at 78.5 us and done rises at 104.5 us.
+
+start and load are ignored while the logic waits, and a start taken while the logic still sees pd waits in the
+same way. The tester only needs to keep the clock running and wait for done. Outside a search pd leaves code and
+done alone.
+
+The code is final at the last decision, two periods before done rises. A pulse that lies wholly between edges in
+those two periods reaches the logic only after done has risen, so code and done stand. The output can still
+swing for up to 50 us after such a pulse, so the check of step 7 must wait that long. A pulse that covers one of
+those two edges abandons the search as above.
 
 Rail codes
 ----------
