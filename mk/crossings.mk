@@ -1,4 +1,5 @@
-# Block benches at the crossings of the ranges, outside CI; logs and a summary in build/crossings/
+# Block benches at the crossings of the ranges, outside CI; logs, a summary and the table of doc/crossings.rst
+# in build/crossings/
 # Each crossing is one run, so `make -j5 crossings` takes them side by side. A run exits non-zero on a missed
 # row (gain_1mhz at the low MIM corner), so the summary reads the rows from the logs and fails on a log without.
 
@@ -10,6 +11,7 @@ crossings: $(CROSSINGS:%=crossing-%)
 	@for corner in $(CROSSINGS); do grep -h '^row ' build/crossings/$$corner.log; done > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
 	@for corner in $(CROSSINGS); do grep -q '^row ' build/crossings/$$corner.log || { echo "$$corner printed no rows"; exit 1; }; done
+	$(PYTHON) scripts/crossings.py crossings/spelt_whip_crossings.toml build/crossings $(CROSSINGS) > build/crossings/table.rst
 
 $(CROSSINGS:%=crossing-%): crossing-%: build/trim_search.vvp merged
 	@mkdir -p build/crossings
