@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, and each finding below came with a failing case. A
 second reading of the plan added R1 and R2. Unless another run is named, the results are from ``signoff run
-signoff/spelt_whip.toml`` in the clean-clone .ci/run of c07bbd5 (2026-12-23), with all five blocks extracted and
+--release signoff/spelt_whip.toml`` in the clean-clone .ci/run of edc6555 (2026-12-23), with all five blocks extracted and
 20 mismatch samples where the row asks for them.
 
 .. list-table::
@@ -30,7 +30,8 @@ signoff/spelt_whip.toml`` in the clean-clone .ci/run of c07bbd5 (2026-12-23), wi
      - None within the specification. Cf is one 44.6 um square, drawn with 9.9 fF of wiring beside it.
        Three attempts at a narrower spread are recorded in doc/gain_window.rst.
      - ac at every corner prints the gain to 0.01 dB. With all five blocks extracted, 5.02 dB at ss_hot and
-       ss_cold and 7.04 dB at ff_cold, so gain_1mhz and function_gain_corners are pending at ff_cold.
+       ss_cold and 7.04 dB at ff_cold, so gain_1mhz and function_gain_corners miss at ff_cold. Both stand as
+       out of reach with the records doc/attempts/gain_window_1.rst to _3.rst.
    * - DR3
      - Cf still holds the last decision when trim ends, and at ss_hot 0.32 mV would be left after 40 us.
      - Medium
@@ -63,13 +64,15 @@ signoff/spelt_whip.toml`` in the clean-clone .ci/run of c07bbd5 (2026-12-23), wi
        spelt_whip.toml took 12 minutes 56 s on 8 cores, and the whole clean-clone .ci/run 15 minutes 18 s, against 43 minutes before. With power-down and the
        assembled macro's configuration added, the clean-clone .ci/run of b306c44 took 14 minutes 14 s. With the
        fingers merged with m and mult, the tail bench and the wake-up row, the clean-clone .ci/run of c07bbd5
-       took 12 minutes 51 s on 8 cores.
+       took 12 minutes 51 s on 8 cores. With the release sign-off of every configuration in make test, the clean-clone
+       .ci/run of edc6555 took 15 minutes 20 s on 8 cores (794 s in the spec check of spelt_whip.toml), with
+       the runs outside CI named here sharing the machine for its first minutes.
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low
      - The budget is 1.76 mV, and drift holds the code at all four combinations of 1.62 or 1.98 V and
        -40 or 85 C, with the temperatures checked in its logs.
-     - drift at tt, ss_hot and ff_cold with 20 samples. The worst is 0.76 mV at ss_hot (sample 10).
+     - drift at tt, ss_hot and ff_cold with 20 samples. The worst is 0.76 mV at ff_cold (sample 17).
    * - R1
      - With zero high the reset gate shorts Cf, beta rises towards 1 and a 300 ohm gate would leave about
        8 degrees in the follower, negative at ff_cold.
@@ -84,16 +87,11 @@ signoff/spelt_whip.toml`` in the clean-clone .ci/run of c07bbd5 (2026-12-23), wi
        rises. It moves the comparison down by half an LSB.
      - residual searches with a bench offset in series with inp that puts the untrimmed offset just inside
        either end of the centre step, held by our own row trim_residual (at most half an LSB plus 0.16 mV) at tt
-       and ss_hot. It gives 0.59 and 0.81 of that budget (at most 0.41 mV at ss_hot). shift compares trim and
-       normal mode at codes 31 and 32, held by our own row trim_shift at 0.4 to
-       0.6 LSB of the mean step. It gives 0.476 to 0.517 LSB over the corners. The centre step is the
-       major carry and differs from the mean step by up to 18% at the corners (0.38 mV at ff_cold against a
-       mean of 0.46 mV), so the search can leave at most 0.43 mV there (ss_hot). That deficit was an
-       artefact of merging the fingers to the summed width with nf, and on the drawn devices the centre step
-       is 0.995 LSB at ss_hot and 0.996 LSB at ff_cold (DR11). On 945f48b, with the fingers merged as
-       drawn, residual gives 0.59 and 0.65 of its budget at tt and ss_hot (at most 0.32 mV at ss_hot) and shift
-       0.498 to 0.508 LSB over the four corners (``signoff sim signoff/spelt_whip.toml residual shift`` with no
-       samples).
+       and ss_hot. It gives 0.59 and 0.64 of that budget. shift compares trim and normal mode at codes 31 and
+       32, held by our own row trim_shift at 0.4 to 0.6 LSB of the mean step. It gives 0.498 to 0.509 LSB over
+       the corners. An 18% deficit of the centre step against the mean step, seen earlier at the corners, was
+       an artefact of merging the fingers to the summed width with nf. On the drawn devices the centre step is
+       0.995 LSB at ss_hot and 0.996 LSB at ff_cold (DR11).
 
 Review of the landed circuit
 ----------------------------
@@ -120,7 +118,7 @@ in it, with a few cases run beside the benches. The results below are from the r
        (at most -60 dBc). On the old circuit the bench gives -2.22 mV and -51.8 dBc at ss_cold
        (``signoff sim signoff/spelt_whip.toml lowband --corner ss_cold`` on a copy of the landed commit).
        With the fix, lowband at every corner gives a shift of at most 0.003 mV (ss_cold), HD2 of at most
-       -103.5 dBc and HD3 of at most -112.4 dBc (ss_hot).
+       -103.6 dBc and HD3 of at most -112.4 dBc (ss_hot).
    * - DR9
      - Each decision drags vref through Cf while inn is tied to it, and trimstep only ran the decision opposite
        to the previous push, which gets a head start. Behind 50 kohm vref is still 13 to 15 mV off when the
@@ -130,7 +128,7 @@ in it, with a few cases run beside the benches. The results below are from the r
        same way, and trim_decide takes the slowest. The datasheet states the vref source impedances run.
      - trimstep at every corner gives 0.16 to 0.59 us against our own 1.5 us row, the slowest
        being the same-way decision at ss_cold. At ss_cold with vref behind 10 kohm to 10 Mohm every decision is
-       correct, the slowest 1.07 us at 100 kohm (doc/datasheet.rst, on c07bbd5).
+       correct, the slowest 1.07 us at 100 kohm (doc/datasheet.rst, on edc6555).
 
 Review of the drawn macro
 -------------------------
@@ -153,11 +151,11 @@ were run beside them.
        within 0.1 V of vdd for about 3 us (+794 mV at tt). A pd pulse during a trim search then stored a wrong
        code with done high (3.49 mV left at ss_cold).
      - High
-     - Not mended in the circuit after five attempts (doc/wakeup.rst). The trim logic drops a search when
-       pd rises and starts it again 64 clock periods after pd falls, and done rises only after a search
-       without pd.
-     - powerdown at every corner prints wake_excursion, our own row of at most 50 mV, pending at 670 to
-       719 mV (extracted, commit 6ad84c9). The logic bench's pd cases end on the right code with done low until
+     - Not mended in the circuit after five attempts (doc/wakeup.rst), and taken as out of reach (see the
+       decision below). The trim logic drops a search when pd rises and starts it again after a wake-up
+       count, and done rises only after a search without pd (DR15).
+     - powerdown at every corner prints wake_excursion, our own row of at most 50 mV. It reads 669 to 718 mV
+       and stands as out of reach. The logic bench's pd cases end on the right code with done low until
        the restarted search ends, and fail on the old logic.
    * - DR11
      - scripts/merge_fingers.py wrote a device's fingers as one instance of the summed width with nf, and the
@@ -189,6 +187,62 @@ were run beside them.
        n = 1.25).
      - With startup_pullup_off applied to a copy, startup gives no start time at tt and ss_cold (core 0.05 and
        0.0001 mV), so the row fails, and the [[fault]] stays caught.
+
+Review of the release candidate
+-------------------------------
+
+The release candidate (exact drawn devices with m and mult, the new tail reference, the pd-aware search and
+the release verdicts) was read and simulated by one reviewer who had no part in it, with the held-out cases run
+beside the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR14
+     - The tail's reference diode on ntail had no pull-down in power-down, so xmtp's leakage was mirrored
+       about 13 times into the tail. At ff, 1.98 V, 85 C the powerdown bench gave 2.40 uA against the 2 uA
+       row, and that point was neither a CI corner nor a crossing.
+     - High
+     - A pd-gated 0.42/0.5 NMOS (xntd) pulls ntail to vss, as xnpd does for first. sw_opamp and the macro are
+       drawn again and pass DRC and LVS. ff_hot_high (ff, 1.98 V, 85 C) is a crossing.
+     - powerdown for our own row pd_current (at most 2 uA): 0.10 to 0.32 uA at the CI corners, and 0.14 to
+       1.92 uA at the crossings, the worst at ff_hot_high (``make -j5 crossings`` on edc6555).
+   * - DR15
+     - The search read pd only on rising clk edges, so a 0.8 us pd pulse between two edges left it running
+       while the amplifier was off and the output swung by most of a volt.
+     - High
+     - pd sets a flag at once, without the clock, and a two-flop synchroniser brings it into the clock domain.
+       An edge that sees pd or the synchronised flag abandons the search, which starts again after the
+       wake-up count (doc/trim.rst). A pulse wholly inside the two discharge periods, after the last
+       decision, reaches the logic only after done has risen with the final code.
+     - The logic bench and trim_search_tb have cases with a 300 ns pulse between edges and with a pulse across
+       an edge. All pass on the new logic (logic_bench 0 failures, trim_search_tb 93 passed), and the new cases
+       fail on the old logic (16 and 33 failures in the two benches). The flow gives 0 violations, setup slack
+       3.50 ns and hold slack 0.106 ns. The whole bench was not run with a pd pulse.
+   * - DR16
+     - doc/crossings.rst held the run of 2026-12-22, before the Rf gate move, the pd pin, the exact devices
+       and the new tail.
+     - Medium
+     - The crossings are run again on the release candidate with the lowband, powerdown and tail benches
+       added, and at ff_hot_high.
+     - ``make -j5 crossings`` on edc6555 (doc/crossings.rst). Every block works at every crossing. gain_1mhz
+       misses at ss_passives_low (7.03 dB, out of reach as at ff_cold), tail_headroom reads 46.8 mV there
+       against our own 50 mV and is listed in signoff/pending, and wake_excursion misses everywhere. The
+       narrowest trim range is 13.17 mV at ss_cold_high.
+
+Decision on DR10. Five recorded attempts show that the jump comes from building the class-A second stage's
+current from nothing at each wake-up, and the two routes left, a switch in series with out and a class-AB
+second stage, are outside the specification. wake_excursion is therefore taken as out of reach. Its out_of_reach
+names doc/attempts/wake_excursion_2.rst, _4.rst and _5.rst, the row keeps its 50 mV limit and stays printed in
+signoff/pending with its figure (718 mV at ff_cold, best attempt 252 to 445 mV on the schematic), and the
+datasheet tells the integrator to hold the mixer off for the wake-up time. The release run of spelt_whip.toml
+in the clean-clone .ci/run of edc6555 prints it as unmet and recorded as out of reach, with SIGNOFF OPEN.
 
 Notes
 -----

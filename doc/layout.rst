@@ -286,9 +286,9 @@ netlist match and the .lib read, so the difference between the two forms is with
      - Merged devices
    * - sw_opamp
      - 118.0 by 100.5
-     - 18
-     - 246 (4 dummies)
-     - 16 MOS, 2 passives
+     - 19
+     - 247 (4 dummies)
+     - 17 MOS, 2 passives
    * - sw_trimdac
      - 92.1 by 24.4
      - 55
@@ -310,9 +310,10 @@ netlist match and the .lib read, so the difference between the two forms is with
      - 60
      - 30 MOS, 18 strips
 
-The power-down switches (nine in sw_bias, the pull-down on first in sw_opamp and the out to vref gate with its
-inverter in sw_dcfb) are placed outside the matched rows, and each of the three blocks has pd as a pin at its
-edge.
+The power-down switches (nine in sw_bias, the pull-downs on first and ntail in sw_opamp and the out to vref gate
+with its inverter in sw_dcfb) are placed outside the matched rows, and each of the three blocks has pd as a pin
+at its edge. In sw_opamp both pull-downs sit on the one met2 line that runs from the pd pin, the ntail one level
+with the tail row's ntail bus, which is carried past the row to its drain.
 
 Sign-off
 --------

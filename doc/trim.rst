@@ -68,7 +68,7 @@ In the field
 After power-up and reset, put the stored code on code_in and raise load for one rising clk edge. code takes the
 stored value and done rises. The clock can then stop. The code register holds its value until the next reset,
 load or start. Power-down (pd high) leaves the code on the pins, so the receiver does not load it again when pd
-falls, and the output is back within 0.8 mV of its offset at most 30.2 us later (doc/datasheet.rst).
+falls, and the output is back within 0.8 mV of its offset at most 30.3 us later at the CI corners (doc/datasheet.rst).
 
 Power-down during a search
 --------------------------
