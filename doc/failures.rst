@@ -238,5 +238,6 @@ power-down. pbias at vdd leaves the 40 um LVT xmtp leaking, and the diode mirror
 into the tail, so the powerdown bench gave 2.40 uA at ff, 1.98 V, 85 C against our own 2 uA row. That crossing
 was in neither the CI corners nor the crossings, where the worst point was ff_hot_low at 1.71 uA.
 Fix: a pd-gated 0.42/0.5 NMOS pulls ntail to vss, as xnpd does for first, and ff_hot_high is a crossing. The same
-bench now gives 1.92 uA there. What is left is mostly the plain off current of the LVT PMOS, 0.54 uA of it in the
-second-stage load alone.
+bench now gives 1.92 uA there. What is left is mostly the plain off current of the LVT PMOS. A probe of the device
+currents in the powerdown deck on the schematic at that crossing put 0.54 uA in the second-stage load xmp5 and
+0.21 uA in the folding source xmp1, which reaches vss through xmc1 and the pull-down on first.
