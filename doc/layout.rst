@@ -258,7 +258,8 @@ way for comparison.
      - 78.98
      - 78.92
 
-``make fingers`` was run again on 133e3aa, after the op-amp's tail got its own reference and sw_opamp was redrawn.
+``make fingers`` was run again on 133e3aa, after the op-amp's tail got its own reference and sw_opamp was redrawn,
+and once more on 5e671f5, after the pull-down on ntail went in, with the same figures to every printed digit.
 The two netlists again agree to every printed digit (0 figures outside 1%). The DAC's range is 20.432 and
 20.582 mV at ss_hot and 14.644 and 14.684 mV at ff_cold, the smallest step 0.9945 and 0.9964 LSB, the centre step
 0.9956 and 0.9966 LSB, the gain at 1 MHz 5.0187 and 7.0376 dB, and the phase margins 84.80 and 80.57 deg in
