@@ -371,7 +371,9 @@ pw, pl = PULLDOWN["w"], PULLDOWN["l"]
 
 
 def pulldown(x, y):
-    """An NMOS of PULLDOWN size with its gate pad below it, on the pd line; returns drain x, source x, centre y."""
+    """An NMOS of PULLDOWN size with its gate pad below it, on the pd line.
+
+    Returns the drain and source contact x, the centre y, and the gate pad's x and y."""
     drain_x, source_x, gate_x, middle = x + SD / 2, x + SD * 1.5 + pl, x + SD, y + pw / 2
     rect("diff", x, y, x + 2 * SD + pl, y + pw)
     rect("nsdm", x - 0.125, y - 0.125, x + 2 * SD + pl + 0.125, y + pw + 0.125)

@@ -7,29 +7,23 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scripts.margins import MarginError, margin, read_values, rows  # noqa: E402
+from scripts.margins import MarginError, read_values, rows, worst_values  # noqa: E402
 
 
 def table(config, folder, crossings):
     """Rows of (name, unit, [cell for each crossing]) in the configuration's order, worst value of each run."""
-    by_name = {row["name"]: row for row in rows(config)}
+    spec_rows = rows(config)
     worst = {}
     for crossing in crossings:
-        for name, where, value in read_values(Path(folder) / crossing / "spec" / "values.csv"):
-            if name not in by_name:
-                raise MarginError(f"{crossing}: values.csv names {name!r}, which no row of the configuration has")
+        records = read_values(Path(folder) / crossing / "spec" / "values.csv")
+        for name, where, _ in records:
             if where.split()[0].rstrip(",") != crossing:
                 raise MarginError(f"{crossing}: values.csv holds {name} at {where}")
-            try:
-                number = float(value)
-            except ValueError:
-                raise MarginError(f"{name} at {where} has no number: {value!r}") from None
-            found = margin(by_name[name], number)
-            cell = worst.setdefault(name, {})
-            if crossing not in cell or found < cell[crossing][0]:
-                cell[crossing] = (found, number)
+        for name, cells in worst_values(spec_rows, records).items():
+            worst.setdefault(name, {}).update(cells)
     lines = []
-    for name, row in by_name.items():
+    for row in spec_rows:
+        name = row["name"]
         if name not in worst:
             continue
         cells = []

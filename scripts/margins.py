@@ -36,8 +36,8 @@ def margin(row, value):
     return min(sides)
 
 
-def worst_margins(spec_rows, records):
-    """{row name: {corner: worst margin}} over every sample of the records (row, where, value)."""
+def worst_values(spec_rows, records):
+    """{row name: {corner: (worst margin, its value)}} over every sample of the records (row, where, value)."""
     by_name = {row["name"]: row for row in spec_rows}
     table = {}
     for name, where, value in records:
@@ -45,12 +45,20 @@ def worst_margins(spec_rows, records):
             raise MarginError(f"values.csv names {name!r}, which no row of the configuration has")
         corner = where.split()[0].rstrip(",")
         try:
-            found = margin(by_name[name], float(value))
+            number = float(value)
         except ValueError:
             raise MarginError(f"{name} at {where} has no number: {value!r}") from None
+        found = margin(by_name[name], number)
         cell = table.setdefault(name, {})
-        cell[corner] = min(found, cell.get(corner, found))
+        if corner not in cell or found < cell[corner][0]:
+            cell[corner] = (found, number)
     return table
+
+
+def worst_margins(spec_rows, records):
+    """{row name: {corner: worst margin}} over every sample of the records (row, where, value)."""
+    return {name: {corner: found for corner, (found, _) in cells.items()}
+            for name, cells in worst_values(spec_rows, records).items()}
 
 
 def read_values(path):
