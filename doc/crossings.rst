@@ -47,7 +47,7 @@ ff_hot_high is where leakage is largest, so it sets the worst power-down current
 Results
 -------
 
-The table is from ``make -j5 crossings`` on edc6555 (2026-12-23), the circuit of the final release candidate.
+The table is from ``make -j5 crossings`` on c0314c7 (2026-12-23), the circuit of the final release candidate.
 Each cell is the worst figure of the row at that crossing, and "(missed)" marks a figure outside the row's
 limit. Every block works at every crossing. Three rows miss:
 

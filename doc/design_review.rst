@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, and each finding below came with a failing case. A
 second reading of the plan added R1 and R2. Unless another run is named, the results are from ``signoff run
---release signoff/spelt_whip.toml`` in the clean-clone .ci/run of edc6555 (2026-12-23), with all five blocks extracted and
+--release signoff/spelt_whip.toml`` in the clean-clone .ci/run of c0314c7 (2026-12-23), with all five blocks extracted and
 20 mismatch samples where the row asks for them.
 
 .. list-table::
@@ -66,7 +66,8 @@ second reading of the plan added R1 and R2. Unless another run is named, the res
        fingers merged with m and mult, the tail bench and the wake-up row, the clean-clone .ci/run of c07bbd5
        took 12 minutes 51 s on 8 cores. With the release sign-off of every configuration in make test, the clean-clone
        .ci/run of edc6555 took 15 minutes 20 s on 8 cores (794 s in the spec check of spelt_whip.toml), with
-       the runs outside CI named here sharing the machine for its first minutes.
+       the runs outside CI named here sharing the machine for its first minutes, and that of c0314c7, alone on
+       the machine, 13 minutes 41 s (698 s in the spec check).
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low
@@ -212,7 +213,7 @@ beside the benches.
      - A pd-gated 0.42/0.5 NMOS (xntd) pulls ntail to vss, as xnpd does for first. sw_opamp and the macro are
        drawn again and pass DRC and LVS. ff_hot_high (ff, 1.98 V, 85 C) is a crossing.
      - powerdown for our own row pd_current (at most 2 uA): 0.10 to 0.32 uA at the CI corners, and 0.14 to
-       1.92 uA at the crossings, the worst at ff_hot_high (``make -j5 crossings`` on edc6555).
+       1.92 uA at the crossings, the worst at ff_hot_high (``make -j5 crossings`` on c0314c7).
    * - DR15
      - The search read pd only on rising clk edges, so a 0.8 us pd pulse between two edges left it running
        while the amplifier was off and the output swung by most of a volt.
@@ -231,7 +232,7 @@ beside the benches.
      - Medium
      - The crossings are run again on the release candidate with the lowband, powerdown and tail benches
        added, and at ff_hot_high.
-     - ``make -j5 crossings`` on edc6555 (doc/crossings.rst). Every block works at every crossing. gain_1mhz
+     - ``make -j5 crossings`` on c0314c7 (doc/crossings.rst). Every block works at every crossing. gain_1mhz
        misses at ss_passives_low (7.03 dB, out of reach as at ff_cold), tail_headroom reads 46.8 mV there
        against our own 50 mV and is listed in signoff/pending, and wake_excursion misses everywhere. The
        narrowest trim range is 13.17 mV at ss_cold_high.
@@ -242,7 +243,7 @@ second stage, are outside the specification. wake_excursion is therefore taken a
 names doc/attempts/wake_excursion_2.rst, _4.rst and _5.rst, the row keeps its 50 mV limit and stays printed in
 signoff/pending with its figure (718 mV at ff_cold, best attempt 252 to 445 mV on the schematic), and the
 datasheet tells the integrator to hold the mixer off for the wake-up time. The release run of spelt_whip.toml
-in the clean-clone .ci/run of edc6555 prints it as unmet and recorded as out of reach, with SIGNOFF OPEN.
+in the clean-clone .ci/run of c0314c7 prints it as unmet and recorded as out of reach, with SIGNOFF OPEN.
 
 Notes
 -----

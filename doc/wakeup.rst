@@ -5,7 +5,7 @@ When pd falls, the bias core restarts in 0.3 to 1.5 us and the op-amp comes back
 and Rf. The output then has to stay near vref, because the mixer behind it is DC-coupled. Our own row
 wake_excursion limits the peak of \|out - vref\| after pd falls to 50 mV, and the adopted design does not meet
 it. The powerdown bench on the extracted blocks gives 669 to 718 mV at the four CI corners (718.5 mV at ff_cold
-in the clean-clone .ci/run of edc6555) and 681 to 740 mV at the crossings (``make -j5 crossings`` on edc6555).
+in the clean-clone .ci/run of c0314c7) and 681 to 740 mV at the crossings (``make -j5 crossings`` on c0314c7).
 The output is more than 50 mV from vref for 3.4 to 8.1 us at the CI corners. The code on the
 pins is kept, and the trim logic starts a search again when pd was high during it (Production trim, Power-down
 during a search), so the jump costs settling time but no wrong code.

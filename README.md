@@ -28,7 +28,7 @@ switches the macro off, holding out at vref, and the code stays on its pins.
 
 ## Results
 
-Figures from `signoff run --release signoff/spelt_whip.toml` run by `.ci/run` on a clean clone of edc6555 on
+Figures from `signoff run --release signoff/spelt_whip.toml` run by `.ci/run` on a clean clone of c0314c7 on
 2026-12-23, at tt, ss_hot, ss_cold and ff_cold, with 20 fixed-seed mismatch samples where a row asks for them.
 All five blocks are simulated from Magic's capacitance extraction of their layouts, each device's fingers merged
 as one instance of the drawn finger with m and mult, plus the estimated wiring between blocks, so every
@@ -86,16 +86,15 @@ falls, misses at every corner because the class-A second stage builds its curren
 figures. The worst margins corner by corner are in doc/margins.rst, from the same run. In the same run the
 assembled macro's own configuration gives 5.021 to 7.040 dB at 1 MHz over tt, ss_cold and ff_cold (7.040 dB at
 ff_cold, out of reach for the same spread) and at most 5.60 nV/rtHz at 10 MHz. The clean-clone `.ci/run` of
-edc6555 took 15 minutes 20 s on 8 cores, with the runs outside CI named in the docs sharing the machine for its
-first minutes.
+c0314c7 took 13 minutes 41 s on 8 cores, alone on the machine.
 
-At the crossings of the ranges that the CI corners leave out (`make -j5 crossings` on edc6555,
+At the crossings of the ranges that the CI corners leave out (`make -j5 crossings` on c0314c7,
 doc/crossings.rst) every block works. The power-down current is highest at ff, 1.98 V, 85 C, 1.92 uA against
 2 uA. Our own tail_headroom reads 46.8 mV against 50 mV at ss_passives_low and is listed in signoff/pending.
 
 ### Release verdicts
 
-`make test` runs `signoff run --release` on every configuration. In the clean-clone `.ci/run` of edc6555 the last
+`make test` runs `signoff run --release` on every configuration. In the clean-clone `.ci/run` of c0314c7 the last
 lines were:
 
 | Configuration | Verdict as printed | Open |
