@@ -5,7 +5,8 @@ The four CI corners leave out some crossings of process, supply, temperature and
 crossings`` runs the block benches once at each of them, from crossings/spelt_whip_crossings.toml, with all five
 blocks simulated from their merged extractions and without mismatch. The benches are ac, stb, startup, dac,
 latch, trimstep, shift, lowband, powerdown and tail. The logs, a summary and the table below land in
-build/crossings/, and the table is written by scripts/crossings.py. It is not part of CI, and a full run takes
+build/crossings/, and the table is written by scripts/crossings.py, which fails on a row of those benches that has
+no value at any crossing (a bench that failed everywhere). It is not part of CI, and a full run takes
 about 2 minutes on 5 cores.
 
 .. list-table::

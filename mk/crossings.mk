@@ -1,7 +1,8 @@
 # Block benches at the crossings of the ranges, outside CI; logs, a summary and the table of doc/crossings.rst
 # in build/crossings/
 # Each crossing is one run, so `make -j5 crossings` takes them side by side. A run exits non-zero on a missed
-# row (gain_1mhz at the low MIM corner), so the summary reads the rows from the logs and fails on a log without.
+# row (gain_1mhz at the low MIM corner), so the summary reads the rows from the logs and fails on a log without,
+# and scripts/crossings.py fails on a row of these benches that has no value at any crossing.
 
 CROSSINGS := ff_hot_low ff_hot_high ss_cold_high ss_passives_low ff_passives_high
 CROSSING_BENCHES := ac stb startup dac latch trimstep shift lowband powerdown tail
@@ -11,7 +12,8 @@ crossings: $(CROSSINGS:%=crossing-%)
 	@for corner in $(CROSSINGS); do grep -h '^row ' build/crossings/$$corner.log; done > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
 	@for corner in $(CROSSINGS); do grep -q '^row ' build/crossings/$$corner.log || { echo "$$corner printed no rows"; exit 1; }; done
-	$(PYTHON) scripts/crossings.py crossings/spelt_whip_crossings.toml build/crossings $(CROSSINGS) > build/crossings/table.rst
+	$(PYTHON) scripts/crossings.py --benches "$(CROSSING_BENCHES)" crossings/spelt_whip_crossings.toml build/crossings \
+	  $(CROSSINGS) > build/crossings/table.rst
 
 $(CROSSINGS:%=crossing-%): crossing-%: build/trim_search.vvp merged
 	@mkdir -p build/crossings

@@ -1,6 +1,9 @@
 """The crossings table of doc/crossings.rst, from the values.csv of each crossing's run of make crossings.
 
-    python3 scripts/crossings.py CONFIG FOLDER CROSSING [CROSSING ...]
+    python3 scripts/crossings.py [--benches "BENCH ..."] CONFIG FOLDER CROSSING [CROSSING ...]
+
+With --benches, every row measured by one of those benches without mismatch samples (the runs take none) must
+have a value, so a bench that failed at every crossing fails the table instead of leaving its rows out.
 """
 
 import sys
@@ -10,7 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts.margins import MarginError, read_values, rows, worst_values  # noqa: E402
 
 
-def table(config, folder, crossings):
+def expected(spec_rows, benches):
+    """Names of the rows that the benches measure without mismatch samples."""
+    return [row["name"] for row in spec_rows
+            if row.get("figure", "").split(".")[0] in benches and not row.get("samples")]
+
+
+def table(config, folder, crossings, benches=()):
     """Rows of (name, unit, [cell for each crossing]) in the configuration's order, worst value of each run."""
     spec_rows = rows(config)
     worst = {}
@@ -21,6 +30,9 @@ def table(config, folder, crossings):
                 raise MarginError(f"{crossing}: values.csv holds {name} at {where}")
         for name, cells in worst_values(spec_rows, records).items():
             worst.setdefault(name, {}).update(cells)
+    for name in expected(spec_rows, benches):
+        if name not in worst:
+            raise MarginError(f"{name} has no value at any crossing")
     lines = []
     for row in spec_rows:
         name = row["name"]
@@ -44,11 +56,14 @@ def rst(lines, crossings):
 
 
 def main(argv):
+    benches = []
+    if argv[:1] == ["--benches"] and len(argv) > 1:
+        benches, argv = argv[1].split(), argv[2:]
     if len(argv) < 3:
-        print("usage: crossings.py CONFIG FOLDER CROSSING [CROSSING ...]")
+        print('usage: crossings.py [--benches "BENCH ..."] CONFIG FOLDER CROSSING [CROSSING ...]')
         return 2
     try:
-        print(rst(table(argv[0], argv[1], argv[2:]), argv[2:]), end="")
+        print(rst(table(argv[0], argv[1], argv[2:], benches), argv[2:]), end="")
     except MarginError as error:
         print(f"error: {error}")
         return 1

@@ -35,3 +35,9 @@ def test_a_row_missing_at_one_crossing_fails(tmp_path):
         (tmp_path / name / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + text)
     with pytest.raises(MarginError, match="cold has no value for decide"):
         crossings.table(CONFIG, tmp_path, ["hot", "cold"])
+
+
+def test_a_row_of_a_bench_run_with_no_value_at_any_crossing_fails():
+    assert len(crossings.table(CONFIG, RUNS, ["hot", "cold"], ["trimstep"])) == 2
+    with pytest.raises(MarginError, match="width has no value at any crossing"):
+        crossings.table(CONFIG, RUNS, ["hot", "cold"], ["ac", "trimstep"])
