@@ -25,10 +25,10 @@ def table(config, folder, crossings, benches=()):
     worst = {}
     for crossing in crossings:
         records = read_values(Path(folder) / crossing / "spec" / "values.csv")
-        for name, where, _ in records:
-            if where.split()[0].rstrip(",") != crossing:
-                raise MarginError(f"{crossing}: values.csv holds {name} at {where}")
         for name, cells in worst_values(spec_rows, records).items():
+            others = sorted(set(cells) - {crossing})
+            if others:
+                raise MarginError(f"{crossing}: values.csv holds {name} at {', '.join(others)}")
             worst.setdefault(name, {}).update(cells)
     for name in expected(spec_rows, benches):
         if name not in worst:

@@ -221,12 +221,9 @@ module trim_search_model_tb;
                     normal_residual(untrimmed, value) * 1.0e3));
   endtask
 
-  // pd pulsed in idle with the clock running leaves the code and done alone. A pulse_width in ns puts a
-  // pulse between two edges instead of whole periods.
-  task automatic power_down_idle(input int periods, input real pulse_width = 0.0);
-    logic [5:0] kept = code;
-    logic was_done = done;
-    cases++;
+  // pd high for periods whole periods from a falling edge, or, with a pulse_width in ns, a pulse between two
+  // rising edges
+  task automatic pd_pulse(input int periods, input real pulse_width = 0.0);
     @(negedge clk);
     if (pulse_width > 0.0) begin
       #(PERIOD / 8);
@@ -237,6 +234,15 @@ module trim_search_model_tb;
       repeat (periods) @(negedge clk);
     end
     pd = 1'b0;
+  endtask
+
+  // pd pulsed in idle with the clock running leaves the code and done alone. A pulse_width in ns puts a
+  // pulse between two edges instead of whole periods.
+  task automatic power_down_idle(input int periods, input real pulse_width = 0.0);
+    logic [5:0] kept = code;
+    logic was_done = done;
+    cases++;
+    pd_pulse(periods, pulse_width);
     repeat (wake_periods + 2) @(posedge clk);
     #1;
     check(code === kept && done === was_done && trim === 1'b0 && zero === 1'b0,
@@ -339,11 +345,7 @@ module trim_search_model_tb;
 
     // A reset between a short pd pulse and the next edge clears the flag, so a search right after it runs
     // without the wait. The wake-up jump is cleared after that edge, as only the logic is checked here.
-    @(negedge clk);
-    #(PERIOD / 8);
-    pd = 1'b1;
-    #300;
-    pd = 1'b0;
+    pd_pulse(0, 300.0);
     #20;
     rst_n = 1'b0;
     #20;

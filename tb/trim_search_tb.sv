@@ -169,6 +169,21 @@ module trim_search_tb;
           $sformatf("load of %b gives code %b done %b", value, code, done));
   endtask
 
+  // pd high for periods whole periods from a falling edge, or, with a pulse_width in ns, a pulse between two
+  // rising edges
+  task automatic pd_pulse(input int periods, input real pulse_width = 0.0);
+    @(negedge clk);
+    if (pulse_width > 0.0) begin
+      #(PERIOD / 8);
+      pd = 1'b1;
+      #(pulse_width);
+    end else begin
+      pd = 1'b1;
+      repeat (periods) @(negedge clk);
+    end
+    pd = 1'b0;
+  endtask
+
   initial begin
     $timeformat(-9, 1, " ns", 1);
 
@@ -228,21 +243,14 @@ module trim_search_tb;
     search(-0.49, -1, 30, 6'b111111, 10, 20);
 
     // Power-down in idle keeps the code and done
-    @(negedge clk);
-    pd = 1'b1;
-    repeat (10) @(negedge clk);
-    pd = 1'b0;
+    pd_pulse(10);
     repeat (wake_periods + 2) @(posedge clk);
     #1;
     check(code === expected_code(-0.49) && done === 1'b1 && trim === 1'b0 && zero === 1'b0,
           $sformatf("pd in idle leaves code %b done %b trim %b zero %b", code, done, trim, zero));
 
     // So does a short pulse between two edges
-    @(negedge clk);
-    #(PERIOD / 8);
-    pd = 1'b1;
-    #300;
-    pd = 1'b0;
+    pd_pulse(0, 300.0);
     repeat (wake_periods + 2) @(posedge clk);
     #1;
     check(code === expected_code(-0.49) && done === 1'b1 && trim === 1'b0 && zero === 1'b0,
@@ -271,11 +279,7 @@ module trim_search_tb;
     // A reset between a short pd pulse and the next edge clears the flag, so a search right after it runs
     // without the wait. The comparator's wake-up jump is cleared after that edge, as only the logic is
     // checked here.
-    @(negedge clk);
-    #(PERIOD / 8);
-    pd = 1'b1;
-    #300;
-    pd = 1'b0;
+    pd_pulse(0, 300.0);
     #20;
     rst_n = 1'b0;
     #20;

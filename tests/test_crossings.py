@@ -28,6 +28,14 @@ def test_a_crossing_without_a_run_fails():
         crossings.table(CONFIG, RUNS, ["hot", "warm"])
 
 
+def test_a_value_at_another_corner_fails(tmp_path):
+    (tmp_path / "hot" / "spec").mkdir(parents=True)
+    (tmp_path / "hot" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain,hot,6.0,dB,configured\ngain,cold,6.1,dB,configured\n")
+    with pytest.raises(MarginError, match="hot: values.csv holds gain at cold"):
+        crossings.table(CONFIG, tmp_path, ["hot"])
+
+
 def test_a_row_missing_at_one_crossing_fails(tmp_path):
     for name, text in (("hot", "gain,hot,6.0,dB,configured\ndecide,hot,0.3,us,configured\n"),
                        ("cold", "gain,cold,6.0,dB,configured\n")):
