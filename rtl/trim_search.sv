@@ -4,10 +4,10 @@
 // For each bit from the MSB down, the trial code is applied with zero high for ZERO periods, so the
 // amplifier settles as a follower, then with zero low for SETTLE periods, after which a high latch decision
 // clears the bit, and DISCHARGE periods with zero high empty the feedback capacitor before done rises.
-// pd, seen directly on an edge or through a flag that it sets at once and a two-flop synchroniser, abandons
-// the search, which starts again from the MSB WAKE periods after the last edge that saw either, so that even a
-// pulse between two edges leaves no decision taken while the amplifier was off or waking up.
-// In idle, load takes a stored code from code_in instead.
+// pd sets a flag at once, and the flag reaches the state only through a two-flop synchroniser, so a pulse of
+// any length that rises before the last decision abandons the search by the done edge. The search then starts
+// again from the MSB WAKE periods after the last edge that saw the synchronised flag, and so keeps no decision
+// taken while the amplifier was off or waking up. In idle, load takes a stored code from code_in instead.
 module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter int DISCHARGE = 2,
                      parameter int WAKE = 64)
   (input logic clk, rst_n, start, load, input logic [5:0] code_in, input logic dec, input logic pd,
@@ -49,9 +49,9 @@ module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter
     else
       seen <= {seen[STAGES-2:0], caught};
 
-  // pd is also taken directly, so the search stops at the first edge that sees it high. An edge close to a
-  // pd transition can then update the state only in part, and the synchronised flag overwrites it later.
-  assign halt = pd || seen[STAGES-1];
+  // pd is asynchronous to clk and must not reach the state flops' D inputs, because an edge close to a pd
+  // transition could then split phase into IDLE and store a partly reset code. Only the synchronised flag acts.
+  assign halt = seen[STAGES-1];
 
   // A high decision means the output went above vref, so the code is too high
   assign decided = dec ? code & ~trial : code;
@@ -67,7 +67,7 @@ module trim_search #(parameter int ZERO = 1, parameter int SETTLE = 3, parameter
       done <= 1'b0;
     end else if (halt && (phase != IDLE || start)) begin
       // Power-down abandons a search, or holds back one being started, and the wait restarts on every edge
-      // until pd and the flag are both low
+      // until the synchronised flag is low, two edges after pd falls
       phase <= WAKING;
       count <= WIDTH'(WAKE - 1);
       trial <= 6'b100000;

@@ -120,9 +120,9 @@ module trim_search_model_tb;
   endfunction
 
   // One search, with start or load pulsed at chosen edges, and pd high either for pd_periods edges from
-  // pd_at or from pulse_at for pulse_width ns after the start edge; negative means never. An edge that sees
-  // pd abandons the search, and otherwise the synchronised flag does so stages edges after the first edge
-  // past the fall. The search starts again wake_periods after that edge.
+  // pd_at or from pulse_at for pulse_width ns after the start edge; negative means never. The synchronised
+  // flag abandons the search stages edges after the first edge past the rise, unless done has risen by then,
+  // and the search starts again wake_periods after the edge that lies stages edges past the fall.
   task automatic search(input real untrimmed, input int start_at = -1, input int load_at = -1,
                         input int pd_at = -1, input int pd_periods = 0, input real pulse_at = -1.0,
                         input real pulse_width = 0.0);
@@ -137,8 +137,11 @@ module trim_search_model_tb;
     bit powered_down = pd_at >= 0 || pulse_at >= 0.0;
     real rise = pulse_at >= 0.0 ? pulse_at : (pd_at - 0.5) * PERIOD;
     real fall = pulse_at >= 0.0 ? pulse_at + pulse_width : rise + pd_periods * PERIOD;
-    int abandon_at = edge_after(rise) < edge_after(fall) ? edge_after(rise) : edge_after(fall) + stages;
-    int restart = powered_down ? edge_after(fall) + stages + wake_periods : 0;
+    int abandon_at = edge_after(rise) + stages;
+    bit abandoned = powered_down && abandon_at <= search_periods;
+    int restart = abandoned ? edge_after(fall) + stages + wake_periods : 0;
+    // After a pulse that comes too late to abandon the search the output still wakes up, so the next case waits
+    int after = powered_down && !abandoned ? wake_periods : 0;
     int active = -1;
     real residual;
     string label = $sformatf("search from %0.4f mV", untrimmed * 1.0e3);
@@ -153,7 +156,7 @@ module trim_search_model_tb;
     cases++;
 
     offset = untrimmed - vos;
-    for (int n = 0; n <= restart + search_periods + 2; n++) begin
+    for (int n = 0; n <= restart + search_periods + 2 + after; n++) begin
       @(negedge clk);
       start = n == 0 || n == start_at;
       load = n == load_at;
@@ -171,7 +174,7 @@ module trim_search_model_tb;
       #1;
       if (done === 1'b1 && finish < 0)
         finish = n;
-      if (powered_down && n >= abandon_at && n < restart && (trim !== 1'b0 || zero !== 1'b0) && active < 0)
+      if (powered_down && n >= abandon_at && (n < restart || !abandoned) && (trim !== 1'b0 || zero !== 1'b0) && active < 0)
         active = n;
     end
     start = 1'b0;

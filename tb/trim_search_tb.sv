@@ -96,9 +96,9 @@ module trim_search_tb;
   endfunction
 
   // One search, with start or load pulsed at chosen edges, and pd high either for pd_periods edges from
-  // pd_at or from pulse_at for pulse_width ns after the start edge; negative means never. An edge that sees
-  // pd abandons the search, and otherwise the synchronised flag does so stages edges after the first edge
-  // past the fall. The search starts again wake_periods after that edge.
+  // pd_at or from pulse_at for pulse_width ns after the start edge; negative means never. The synchronised
+  // flag abandons the search stages edges after the first edge past the rise, unless done has risen by then,
+  // and the search starts again wake_periods after the edge that lies stages edges past the fall.
   task automatic search(input real offset, input int start_at = -1, input int load_at = -1,
                         input logic [5:0] load_code = 6'b010101, input int pd_at = -1, input int pd_periods = 0,
                         input real pulse_at = -1.0, input real pulse_width = 0.0);
@@ -106,8 +106,11 @@ module trim_search_tb;
     bit powered_down = pd_at >= 0 || pulse_at >= 0.0;
     real rise = pulse_at >= 0.0 ? pulse_at : (pd_at - 0.5) * PERIOD;
     real fall = pulse_at >= 0.0 ? pulse_at + pulse_width : rise + pd_periods * PERIOD;
-    int abandon_at = edge_after(rise) < edge_after(fall) ? edge_after(rise) : edge_after(fall) + stages;
-    int restart = powered_down ? edge_after(fall) + stages + wake_periods : 0;
+    int abandon_at = edge_after(rise) + stages;
+    bit abandoned = powered_down && abandon_at <= search_periods;
+    int restart = abandoned ? edge_after(fall) + stages + wake_periods : 0;
+    // After a pulse that comes too late to abandon the search the output still wakes up, so the next case waits
+    int after = powered_down && !abandoned ? wake_periods : 0;
     string miss = "";
     logic [8:0] seen, wanted;
     string label = $sformatf("search from %0.2f LSB", offset);
@@ -132,11 +135,11 @@ module trim_search_tb;
           pd = 1'b0;
         end
       join_none
-    for (int n = 0; n <= restart + search_periods + 2; n++) begin
+    for (int n = 0; n <= restart + search_periods + 2 + after; n++) begin
       @(posedge clk);
       #1;
       seen = {trim, zero, code, done};
-      if (!powered_down || n < abandon_at)
+      if (!abandoned || n < abandon_at)
         wanted = expected_outputs(n, result);
       else if (n < restart)
         wanted = {1'b0, 1'b0, 6'b100000, 1'b0};
