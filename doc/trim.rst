@@ -33,7 +33,7 @@ Pins
      - copies code_in into the code register, sampled while idle
    * - pd
      - input
-     - powers the macro down when high, and any pulse abandons a running search
+     - powers the macro down when high, and a pulse that rises before a search's last decision abandons it
    * - code_in[5:0]
      - input
      - stored code for load
@@ -79,27 +79,50 @@ parameter of trim_search) and runs the whole search again from the centre code, 
 The wait is there because the output swings for up to 50 us after pd falls (see the datasheet), and a decision
 taken in that time would store a wrong code with done high.
 
-The logic sees pd in two ways. A rising clk edge at which pd is high abandons the search at once. pd also sets
-a flag without the clock, which reaches the logic through a two-flop synchroniser, so a pulse between two edges
-is never missed, however short it is. Such a pulse abandons the search on the third rising edge after pd falls,
-and the search runs on until then. Either way the logic sees pd for the last time on the third edge after pd
-falls, and the wait starts there. The new search therefore starts on the 67th rising edge after pd falls and
-done rises 26 periods later, which at 1 MHz is 66 to 67 us and 92 to 93 us after pd falls.
+pd is asynchronous to clk, so it never reaches the state of the search directly. It sets a flag without the
+clock, and the flag reaches the logic through a two-flop synchroniser, so a pulse between two edges is never
+missed, however short it is. The first rising edge after pd rises takes the flag into the synchroniser, and
+the search is abandoned on the third rising edge after pd rises. The logic sees the flag for the last time on
+the third rising edge after pd falls, and the wait starts there. The new search therefore starts on the 67th
+rising edge after pd falls and done rises 26 periods later, which at 1 MHz is 66 to 67 us and 92 to 93 us after
+pd falls. start and load are ignored while the logic waits, and a start taken while the logic still sees the
+flag waits in the same way.
+
+Whether a pulse abandons the search depends on where it rises. The edges below count from the start edge (edge
+0), and at 1 MHz edge n of a search started at 7.5 us lies at 7.5 + n us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd rises
+     - The logic
+     - Code and done
+   * - before edge 24, the last decision
+     - abandons the search on or before edge 26, the done edge, and runs it again after the wait
+     - 100000 and low until the new search ends
+   * - after edge 24, in the discharge
+     - acts after done has risen, when the search is over
+     - the final code, with done high from edge 26
+   * - in idle
+     - leaves the code register alone
+     - unchanged
+
+The split falls at edge 24 because the latch decides on each rising edge and the logic applies that decision on
+the next one. The last bit is stored on edge 24 from the latch's comparison at edge 23, which the latch holds
+on dec until edge 24. pd switches the latch and the amplifier off at once, so a pulse that rises before edge 24
+can change dec and the stored bit. Its first edge is then edge 24 at the latest, and the flag acts two edges
+later, on edge 26. With DISCHARGE at two periods that is exactly the done edge, so the search is abandoned
+before done rises. A pulse that rises after edge 24 comes after every comparison that the code holds, and the
+flag first acts on edge 27, after done, so the code stands.
 
 For example, a search started on the edge at 7.5 us normally ends with done at 33.5 us. A pd pulse from 12.6 to
 13.4 us falls between the edges at 12.5 and 13.5 us, in the compare window of bit 4. The search runs on at 13.5
 and 14.5 us, is abandoned at 15.5 us and starts again at 79.5 us, and done rises at 105.5 us. A pulse from 9.6
-to 11.6 us covers the edges at 10.5 and 11.5 us, so it abandons the search at 10.5 us. It falls before the edge
-at 12.5 us, so the search starts again at 78.5 us and done rises at 104.5 us.
-
-start and load are ignored while the logic waits, and a start taken while the logic still sees pd waits in the
-same way. The tester only needs to keep the clock running and wait for done. Outside a search pd leaves code and
-done alone.
-
-The code is final at the last decision, two periods before done rises. A pulse that lies wholly between edges in
-those two periods reaches the logic only after done has risen, so code and done stand. The output can still
-swing for up to 50 us after such a pulse, so the check of step 7 must wait that long. A pulse that covers one of
-those two edges abandons the search as above.
+to 11.6 us covers the edges at 10.5 and 11.5 us. The search is abandoned at 12.5 us, starts again at 78.5 us,
+and done rises at 104.5 us. A pulse from 30.6 to 30.9 us, in the last compare window, is seen on the done edge
+at 33.5 us, so done stays low and the search ends again at 123.5 us. A pulse from 31.6 to 31.9 us comes after
+the last decision and leaves the code and done high at 33.5 us. The output still swings for up to 50 us after
+such a pulse, so the check of step 7 must wait that long.
 
 Rail codes
 ----------

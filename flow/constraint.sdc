@@ -14,6 +14,10 @@ set_input_delay -clock clk -min 0.1 $inputs
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
+# pd is asynchronous to clk and only sets the flag flop, which two synchroniser flops bring into the clock
+# domain, so no path from it is timed.
+set_false_path -from [get_ports pd]
+
 # Derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -53,6 +53,16 @@ foreach line [split [read $stream] "\\n"] {
 }
 close $stream
 
+# Endpoints that pd reaches, as wired, whatever the constraints say of them
+foreach pin [get_fanout -from [get_ports pd] -flat -endpoints_only -trace_arcs all] {
+  if {[catch {get_property [get_cells -of_objects $pin] ref_name} cell]} {
+    puts "pd_endpoint [get_full_name $pin] port -"
+  } else {
+    puts "pd_endpoint [get_full_name $pin] $cell [get_property $pin lib_pin_name]"
+  }
+}
+puts "pd_endpoints_end"
+
 # Constraints as read
 write_sdc $::env(SLACK_FOLDER)/constraints.sdc
 
@@ -131,6 +141,25 @@ def worst_slacks(text):
         if not math.isfinite(found[side]):
             raise FlowError(f"worst slack {side} is {found[side]}, so no path is constrained")
     return found["max"], found["min"]
+
+
+def pd_endpoints(text):
+    """Timing endpoints that pd reaches other than the set or reset pin of the one set-reset flop, the flag.
+
+    The flag is the only dfbbp of the design, so every other endpoint, and a second set-reset flop, counts.
+    """
+    listed = re.findall(r"(?m)^pd_endpoint (\S+) (\S+) (\S+)$", text)
+    if len(re.findall(r"(?m)^pd_endpoints_end$", text)) != 1:
+        raise FlowError("the timing log does not close the list of pd's endpoints")
+    if len(listed) != len(re.findall(r"(?m)^pd_endpoint\b", text)):
+        raise FlowError("a line of pd's endpoints has no pin, cell and port")
+    flags = {name.rsplit("/", 1)[0] for name, cell, pin in listed
+             if cell.startswith("sky130_fd_sc_hd__dfbbp_") and pin in ("SET_B", "RESET_B")}
+    if not flags:
+        raise FlowError("pd reaches no set or reset pin of a set-reset flop, so its flag is missing")
+    others = [name for name, cell, pin in listed
+              if not (cell.startswith("sky130_fd_sc_hd__dfbbp_") and pin in ("SET_B", "RESET_B"))]
+    return len(others) + len(flags) - 1
 
 
 def check_annotation(text):
@@ -246,6 +275,7 @@ def main():
     # Timing, one corner at a time
     setup, hold = {}, {}
     sizes = set()
+    reached = set()
     script = WORK / "sta" / "slack.tcl"
     script.parent.mkdir()
     script.write_text(SLACK_TCL)
@@ -264,10 +294,13 @@ def main():
         check_annotation(text)
         check_derate(read(folder / "constraints.sdc", f"the {corner} constraints as read"))
         setup[corner], hold[corner] = worst_slacks(text)
+        reached.add(pd_endpoints(text))
         sizes.add(die(text))
     if len(sizes) != 1:
         raise FlowError(f"the corners saw different dies: {sorted(sizes)}")
     width, height = sizes.pop()
+    if len(reached) != 1:
+        raise FlowError(f"the corners saw pd reach different endpoints: {sorted(reached)}")
 
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
@@ -279,6 +312,7 @@ def main():
     print(f"violations = {routed}")
     print(f"setup_slack_ns = {worst(setup)[1]:.4f}")
     print(f"hold_slack_ns = {worst(hold)[1]:.4f}")
+    print(f"pd_endpoints = {reached.pop()}")
 
 
 if __name__ == "__main__":

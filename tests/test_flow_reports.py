@@ -134,3 +134,46 @@ def test_cell_count():
     assert flow.cell_count('{"finish__design__instance__count__stdcell": 161}') == 161
     with pytest.raises(flow.FlowError, match="no finish__design__instance__count__stdcell"):
         flow.cell_count("{")
+
+
+# Endpoints of pd
+
+PD_FLAG_ONLY = """\
+pd_endpoint _277_/SET_B sky130_fd_sc_hd__dfbbp_1 SET_B
+pd_endpoints_end
+"""
+
+PD_INTO_STATE = """\
+pd_endpoint _277_/SET_B sky130_fd_sc_hd__dfbbp_1 SET_B
+pd_endpoint phase[0]$_DFFE_PN0P_/D sky130_fd_sc_hd__dfrtp_1 D
+pd_endpoint code[5]$_DFFE_PN1P_/D sky130_fd_sc_hd__dfstp_2 D
+pd_endpoint done port -
+pd_endpoints_end
+"""
+
+
+def test_pd_on_its_flag_alone_reaches_nothing_else():
+    assert flow.pd_endpoints(PD_FLAG_ONLY) == 0
+
+
+def test_pd_into_the_state_counts_every_other_endpoint():
+    assert flow.pd_endpoints(PD_INTO_STATE) == 3
+    reordered = "".join(reversed(PD_INTO_STATE.splitlines(keepends=True)[:-1])) + "pd_endpoints_end\n"
+    assert flow.pd_endpoints(reordered) == 3
+
+
+def test_second_set_reset_flop_counts():
+    text = PD_FLAG_ONLY.replace("pd_endpoints_end", "pd_endpoint _301_/RESET_B sky130_fd_sc_hd__dfbbp_1 RESET_B\npd_endpoints_end")
+    assert flow.pd_endpoints(text) == 1
+
+
+def test_pd_without_its_flag_fails():
+    with pytest.raises(flow.FlowError, match="flag is missing"):
+        flow.pd_endpoints("pd_endpoint phase[0]$_DFFE_PN0P_/D sky130_fd_sc_hd__dfrtp_1 D\npd_endpoints_end\n")
+
+
+@pytest.mark.parametrize("text", ["", PD_FLAG_ONLY.replace("pd_endpoints_end\n", ""),
+                                  PD_FLAG_ONLY.replace(" SET_B\n", "\n", 1)])
+def test_missing_or_garbled_pd_list_fails(text):
+    with pytest.raises(flow.FlowError, match="pd's endpoints"):
+        flow.pd_endpoints(text)
