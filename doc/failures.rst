@@ -241,3 +241,18 @@ Fix: a pd-gated 0.42/0.5 NMOS pulls ntail to vss, as xnpd does for first, and ff
 bench now gives 1.92 uA there. What is left is mostly the plain off current of the LVT PMOS. A probe of the device
 currents in the powerdown deck on the schematic at that crossing put 0.54 uA in the second-stage load xmp5 and
 0.21 uA in the folding source xmp1, which reaches vss through xmc1 and the pull-down on first.
+
+pd reached the search's state without its synchroniser
+------------------------------------------------------
+The search took halt = pd || seen[1], so that an edge at which pd was high stopped the search at once. pd is
+asynchronous to clk, however, and the raw pin then fed the next-state logic of about twenty flops. A rise of pd
+within the spread of their D-path delays around an edge could leave some flops in the halt state and the rest
+in the next state of the search. phase is binary-coded, so it could land in IDLE, where the synchronised flag
+two edges later is ignored, and at the done edge done could rise over a code partly reset to 100000. Icarus has
+zero delay, so no logic bench could show it, and the flow's SDC timed pd like a synchronous input.
+Fix: only the synchronised flag acts on the state (halt = seen[1]), and pd drives nothing but the set pin of
+the flag flop. The flow's SDC gives pd a false path, and flow/run.py counts the timing endpoints that pd reaches
+on the routed netlist besides that pin, with our own row flow_pd_endpoints at 0. The planted patch
+tests/faults/logic_pd_unsynchronised.patch puts the raw pin back and gives 25 endpoints. With DISCHARGE at two
+periods a pulse that rises before the last decision is still seen on the done edge (Production trim,
+Power-down during a search).
