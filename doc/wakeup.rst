@@ -68,7 +68,7 @@ doc/attempts/wake_excursion_1.rst to doc/attempts/wake_excursion_5.rst.
    * - 4. first held at out in power-down (Miller capacitor empty), and both second-stage devices ramped
        over about 5 us (a series NMOS in the NMOS source, its gate on a ramp, and the PMOS gate through an
        RC from pbias).
-     - 958 mV (tt), 1051 mV (ff_cold)
+     - 958 mV (tt), 1051 mV (ff_cold), ss_cold not recorded
      - The loop latched with first at the rail while the NMOS was still starved, then swung out low.
 
    * - 5. A delayed copy of pd (as in 3) that, until it falls, opens series switches in both second-stage
