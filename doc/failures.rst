@@ -241,3 +241,14 @@ Fix: a pd-gated 0.42/0.5 NMOS pulls ntail to vss, as xnpd does for first, and ff
 bench now gives 1.92 uA there. What is left is mostly the plain off current of the LVT PMOS. A probe of the device
 currents in the powerdown deck on the schematic at that crossing put 0.54 uA in the second-stage load xmp5 and
 0.21 uA in the folding source xmp1, which reaches vss through xmc1 and the pull-down on first.
+
+The wider tail moved sw_opamp's pd past the macro's pd line
+-----------------------------------------------------------
+At W/L 3200 the tail row of sw_opamp is 69.1 um long against 35.2 um, and the Miller resistor, the two
+pull-downs and their pd pin sit right of it. Two placements had taken them to lie far left of their
+neighbours. The Miller capacitor was placed 3 um clear of the rows and the resistor only, so the pd pin's met3
+came 1.1 um from its bottom plate (KLayout capm.2b_a, Magic capm.11). In the macro the pd line in the gap under
+sw_opamp ran from sw_opamp's pd to the right edge, which left sw_dcfb's climb at x_down, now 16.8 um to its left,
+off the line, and LVS found sw_dcfb's three pd gates on a net of their own.
+Fix: the capacitor clears the pull-downs by the same 3 um, and the gap line starts at whichever of the two is
+further left. Neither changes the layouts drawn with the old tail.

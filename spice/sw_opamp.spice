@@ -9,10 +9,12 @@ xm2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=40 mult=40 ad=0.7
 
 * tail and its reference
 * The tail mirrors two folding-source fingers, so its current follows the folding sources at every corner
-* and when pd falls. At L 0.5 and W/L 1600 it keeps more than 50 mV of Vds over Vdsat at ss_hot.
-xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=40 mult=40 ad=2.9 as=3.05 pd=20.29 ps=21.3
+* and when pd falls. Low resistors raise every bias current by a third while its Vds is vref less the pair's
+* Vgs, so at L 0.5 it is W/L 3200, 80 fingers over a diode of 6 (the ratio 40/3 kept): 69 mV of Vds over
+* Vdsat at ss, 1.62 V, 85 C with resistors low, where W/L 1600 left 47 mV.
+xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=80 mult=80 ad=2.9 as=3.05 pd=20.29 ps=21.3
 xmtp ntail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=2 mult=2 ad=2.9 as=3.05 pd=20.29 ps=21.3
-xmtd ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=3 mult=3 ad=2.9 as=3.05 pd=20.29 ps=21.3
+xmtd ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=6 mult=6 ad=2.9 as=3.05 pd=20.29 ps=21.3
 
 * folding sources, 100 units each
 * L 1 because at L 0.5 the LVT PMOS has an Early voltage near 1 V and robs the cascodes of signal current.
