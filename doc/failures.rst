@@ -256,3 +256,14 @@ on the routed netlist besides that pin, with our own row flow_pd_endpoints at 0.
 tests/faults/logic_pd_unsynchronised.patch puts the raw pin back and gives 25 endpoints. With DISCHARGE at two
 periods a pulse that rises before the last decision is still seen on the done edge (Production trim,
 Power-down during a search).
+
+The wider tail moved sw_opamp's pd past the macro's pd line
+-----------------------------------------------------------
+At W/L 3200 the tail row of sw_opamp is 69.1 um long instead of 35.2 um, and the Miller resistor, the two
+pd pull-downs and their pd pin moved right with it. Both placements had relied on the old row length. The Miller
+capacitor was kept 3 um clear of the rows and the resistor only, so the pd pin's met3 came 1.1 um from its
+bottom plate (KLayout capm.2b_a, Magic capm.11). In the macro the pd line under sw_opamp ran from sw_opamp's pd
+pin to the right edge, so sw_dcfb's pd climb, now 16.8 um left of that pin, missed the line and LVS found
+sw_dcfb's three pd gates on a net of their own.
+Fix: the capacitor clears the pull-downs by the same 3 um, and the line starts at whichever of the two lies
+further left. With the old tail both give the same layout as before.
