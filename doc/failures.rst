@@ -267,3 +267,14 @@ pin to the right edge, so sw_dcfb's pd climb, now 16.8 um left of that pin, miss
 sw_dcfb's three pd gates on a net of their own.
 Fix: the capacitor clears the pull-downs by the same 3 um, and the line starts at whichever of the two lies
 further left. With the old tail both give the same layout as before.
+
+The tail ran short of headroom with low resistors
+-------------------------------------------------
+The tail (W/L 1600 at L 0.5) kept 77.5 mV of Vds over Vdsat at ss_hot, but only 46.8 mV at ss, 1.62 V, 85 C
+with resistors and capacitors low, against our own 50 mV row. The two points differ only in the resistors. The
+beta multiplier sets every bias current against res_high_po, so low resistors raise the tail's current by about
+a third and its Vdsat with it (113 mV against 102 mV), while its Vds stays at vref less the pair's Vgs
+(160 mV). The first note on this miss put it down to the low supply and the heat, which ss_hot shares.
+Fix: the tail and its diode are twice as wide (xmt 80 fingers, xmtd 6, the mirror ratio and so the current
+kept), which lowers Vdsat by about a fifth at every corner. The tail bench gives 69.1 mV at that crossing and at
+least 91.1 mV at the four CI corners. vref and the input pair are unchanged.

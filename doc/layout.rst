@@ -12,7 +12,7 @@ sw_opamp
 
 .. image:: layout_sw_opamp.png
 
-The block is 114.5 by 90.5 um. The rows are placed bottom to top as follows: the input pair in two LVT rows,
+The block is 137.1 by 100.5 um. The rows are placed bottom to top as follows: the input pair in two LVT rows,
 the tail, the NMOS row (xmn5, xmn3, the xmn1/xmn2 mirror and xmn4), and in one n-well the cascode row (xmc1,
 xmc2, xmp5) and the folding sources. The 59 um Miller MIM is placed on the right, with the res_generic_po
 nulling resistor beside the mirror row.
@@ -36,7 +36,7 @@ over each row it uses and one met3 spine. Every PMOS is LVT, so no hvtp is drawn
    * - xmc1, xmc2
      - 6 of 20 um each
    * - xmt
-     - 24 of 10 um
+     - 80 of 20 um, with its diode xmtd (6 of 20 um) at the end of the row
    * - other NMOS
      - 10 um fingers
 
@@ -107,7 +107,7 @@ The assembled macro
 layout/spelt_whip.py places the five drawn blocks as instances of their own GDS and draws the wires between them
 as straight routes in the script. It reads each block's pins from its GDS labels, so a block drawn again with a
 pin moved still routes, and it stops with a message where a route would no longer fit. The same script writes the
-LEF abstract (build/lef/spelt_whip.lef). The macro is 235.6 by 245.6 um (57,861 um2) since the tail's redraw on 133e3aa.
+LEF abstract (build/lef/spelt_whip.lef). The macro is 254.7 by 245.6 um (62,568 um2) since the tail was widened on 2389505.
 
 sw_dcfb sits at the bottom left and sw_opamp 3 um above it, shifted so that its inn trunk lies straight over
 Cf's inn strap. inn is one met4 line from the bottom-edge port up to the pair, crossed once by the vref met5 line
@@ -286,9 +286,9 @@ netlist match and the .lib read, so the difference between the two forms is with
      - Magic's devices
      - Merged devices
    * - sw_opamp
-     - 118.0 by 100.5
+     - 137.1 by 100.5
      - 19
-     - 247 (4 dummies)
+     - 290 (4 dummies)
      - 17 MOS, 2 passives
    * - sw_trimdac
      - 92.1 by 24.4
