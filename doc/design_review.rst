@@ -245,6 +245,58 @@ signoff/pending with its figure (718 mV at ff_cold, best attempt 252 to 445 mV o
 datasheet tells the integrator to hold the mixer off for the wake-up time. The release run of spelt_whip.toml
 in the clean-clone .ci/run of c0314c7 prints it as unmet and recorded as out of reach, with SIGNOFF OPEN.
 
+Review of the signed release
+----------------------------
+
+The landed release was read by one reviewer who had no part in it, with two short runs and the held-out cases
+beside it. The findings were mended in the release below, whose figures are from the clean-clone .ci/run of
+281fbfa unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR17
+     - The search took halt = pd || seen[1], so the raw pin, asynchronous to clk, fed the next-state logic of
+       about twenty flops. A pd rise within their D-path delay spread around an edge could split phase into
+       IDLE, where the synchronised flag is ignored, or raise done over a code partly reset to 100000. The
+       flow timed pd as a synchronous input.
+     - High
+     - Only the synchronised flag acts on the state (halt = seen[1]). pd has a false path in the flow's SDC,
+       and drives nothing but the flag flop's set pin. With DISCHARGE at two periods a pulse that rises before
+       the last decision is seen on the done edge at the latest, and one that rises after it finds the final
+       code stored (Production trim, Power-down during a search).
+     - Our own row flow_pd_endpoints counts the timing endpoints that pd reaches on the routed netlist besides
+       that pin: 0. The planted patch tests/faults/logic_pd_unsynchronised.patch gives 25 and is caught (5 of
+       5 faults). The logic benches keep every pd case, with the abandon two edges later, and pass (93 cases,
+       logic_bench 0 failures). The flow gives 0 violations, setup slack 3.725 ns and hold slack 0.1235 ns.
+   * - DR18
+     - tail_headroom read 46.8 mV against our own 50 mV at ss_passives_low (ss, 1.62 V, 85 C, resistors and
+       capacitors low) and 77.5 mV at ss_hot, which differs only in its resistors. The beta multiplier's
+       current rises by about a third with low res_high_po and the tail's Vdsat with it, while pending gave the
+       supply and the heat as the cause.
+     - High
+     - The tail and its diode are twice as wide (xmt 80 fingers of 20/0.5, xmtd 6, W/L 3200, the mirror ratio
+       kept). vref and the pair are unchanged. sw_opamp and the macro are drawn again and pass DRC and LVS.
+     - The tail bench gives 91.1 to 265.9 mV at the four CI corners and 69.1 to 286.0 mV at the crossings, the
+       least at ss_passives_low (``make -j5 crossings`` on 281fbfa). No other row moves by more than about 2%.
+       The macro grows from 235.6 to 254.7 um wide.
+   * - DR19
+     - No run put a pd pulse into a search on the transistors, and the datasheet said that any pd pulse
+       abandons a search, which is not true of a pulse after the last decision. Two wake-up records were loose.
+     - Low
+     - The whole_pd bench runs the whole circuit with pd high from 12.6 to 13.4 us, between two clock edges in
+       bit 4's compare window. The datasheet now says what a pulse does at each point of a search. The fourth
+       wake-up record says that its ss_cold figure was not written down, and the fifth names this run.
+     - Our own rows pd_search_offset (at most 0.8 mV) and pd_search_pass at the four CI corners: the search is
+       abandoned at 15.5 us, starts again at 79.5 us and ends at 105.5 us on code 31, with 0.002 to 0.100 mV
+       of offset after it. The undisturbed whole bench ends at 33.5 us on the same code and offset.
+
 Notes
 -----
 
