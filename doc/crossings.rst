@@ -48,22 +48,21 @@ ff_hot_high is where leakage is largest, so it sets the worst power-down current
 Results
 -------
 
-The table is from ``make -j5 crossings`` on c0314c7 (2026-12-23), the circuit of the final release candidate.
-Each cell is the worst figure of the row at that crossing, and "(missed)" marks a figure outside the row's
-limit. Every block works at every crossing. Three rows miss:
+The table is from ``make -j5 crossings`` on 281fbfa (2026-12-23), the circuit of the final release. Each
+cell is the worst figure of the row at that crossing, and "(missed)" marks a figure outside the row's limit.
+Every block works at every crossing. Two rows miss:
 
 - gain_1mhz at ss_passives_low (7.034 dB), which has the low MIM corner of ff_cold and misses for the same
   reason, the spread of cap_mim_m3_1 over its corners (doc/gain_window.rst). The row is out of reach with
   three records in doc/attempts/.
-- tail_headroom at ss_passives_low (46.8 mV against our own 50 mV). Low resistors raise the bias current by a
-  third at 85 C and the low supply takes the tail's Vds. Every CI corner keeps 77 mV or more and no other row
-  moves there, so it is listed in signoff/pending and not mended.
 - wake_excursion at every crossing, as at every CI corner. It is out of reach (doc/wakeup.rst).
 
-The power-down current is highest at ff_hot_high, 1.92 uA against the 2 uA row. Before ntail got its
-pull-down it was 2.40 uA there (doc/failures.rst). The trim range is narrowest at ss_cold_high, 13.17 mV
-against 12 mV, and reaches 22.5 mV at ss_passives_low. No row bounds it from above, and the wider range costs
-only resolution there (an LSB of 0.70 mV).
+The tail's headroom is least at ss_passives_low, 69.1 mV against our own 50 mV row. Low resistors raise every
+bias current of the beta multiplier by about a third, and the tail's Vdsat with it, so the tail was made twice
+as wide after it read 46.8 mV there (doc/failures.rst). The power-down current is highest at ff_hot_high,
+1.92 uA against the 2 uA row. Before ntail got its pull-down it was 2.40 uA there. The trim range is narrowest
+at ss_cold_high, 13.17 mV against 12 mV, and reaches 22.2 mV at ss_passives_low. No row bounds it from above,
+and the wider range costs only resolution there (an LSB of 0.70 mV).
 
 .. list-table::
    :header-rows: 1
@@ -75,17 +74,17 @@ only resolution there (an LSB of 0.70 mV).
      - ss_passives_low
      - ff_passives_high
    * - trim_range_pos (mV)
-     - 22.11
-     - 21.29
+     - 21.97
+     - 21.18
      - 13.17
-     - 22.24
-     - 13.62
+     - 22.05
+     - 13.6
    * - trim_range_neg (mV)
-     - 22.23
-     - 21.35
+     - 22.09
+     - 21.25
      - 13.21
-     - 22.48
-     - 13.66
+     - 22.22
+     - 13.64
    * - gain_1mhz (dB)
      - 5.995
      - 5.997
@@ -99,35 +98,35 @@ only resolution there (an LSB of 0.70 mV).
      - 0.4592
      - 0.1682
    * - rolloff_30mhz (dB)
-     - -0.8901
-     - -0.6712
-     - -0.6718
-     - -0.7064
-     - -0.8725
+     - -0.8695
+     - -0.6566
+     - -0.6686
+     - -0.6813
+     - -0.8653
    * - bandwidth (MHz)
-     - 66.13
-     - 78.56
-     - 78.76
-     - 73.95
-     - 69.14
+     - 67.23
+     - 79.85
+     - 79.29
+     - 75.72
+     - 69.72
    * - phase_margin (deg)
-     - 79.13
-     - 78.2
-     - 82.5
-     - 78.04
-     - 83.87
+     - 78.89
+     - 77.91
+     - 82.34
+     - 77.75
+     - 83.68
    * - startup (us)
      - 0.9769
-     - 0.6433
-     - 0.6786
-     - 1.161
-     - 0.5834
+     - 0.6427
+     - 0.6797
+     - 1.162
+     - 0.5839
    * - trim_decide (us)
-     - 0.2806
-     - 0.2255
+     - 0.2791
+     - 0.2246
      - 0.2269
-     - 0.3072
-     - 0.2437
+     - 0.3048
+     - 0.2434
    * - latch_decisions (count)
      - 0
      - 0
@@ -135,17 +134,17 @@ only resolution there (an LSB of 0.70 mV).
      - 0
      - 0
    * - trim_shift (LSB)
-     - 0.5076
-     - 0.5081
+     - 0.5077
+     - 0.5082
      - 0.4982
-     - 0.506
+     - 0.5063
      - 0.4978
    * - follower_phase_margin (deg)
-     - 79.13
-     - 78.2
-     - 82.5
-     - 78.04
-     - 83.87
+     - 78.89
+     - 77.91
+     - 82.34
+     - 77.75
+     - 83.68
    * - lowband_shift (mV)
      - 0.0006
      - 0.0005
@@ -153,38 +152,38 @@ only resolution there (an LSB of 0.70 mV).
      - 0.001
      - 0.0017
    * - lowband_hd2 (dBc)
-     - -105.4
+     - -105.5
      - -111.2
-     - -116.8
-     - -98.68
-     - -106.8
+     - -116.9
+     - -98.98
+     - -106.5
    * - lowband_hd3 (dBc)
-     - -118.4
+     - -118.5
      - -124.1
-     - -131.6
-     - -111.2
-     - -111.3
+     - -131.7
+     - -111.4
+     - -111.5
    * - pd_current (uA)
-     - 1.314
-     - 1.917
-     - 0.2621
-     - 0.1363
-     - 0.3182
+     - 1.315
+     - 1.918
+     - 0.2659
+     - 0.138
+     - 0.3246
    * - wakeup (us)
-     - 24.88
-     - 25.56
-     - 21.4
-     - 16.75
-     - 30.85
+     - 24.85
+     - 25.55
+     - 21.2
+     - 16.47
+     - 30.72
    * - tail_headroom (mV)
-     - 109.5
-     - 257.3
-     - 217.3
-     - 46.77 (missed)
-     - 274.2
+     - 129.7
+     - 278.3
+     - 230.8
+     - 69.08
+     - 286
    * - wake_excursion (mV)
-     - 681.5 (missed)
-     - 697.5 (missed)
-     - 739.9 (missed)
-     - 685.8 (missed)
-     - 699 (missed)
+     - 682.4 (missed)
+     - 699.4 (missed)
+     - 741.8 (missed)
+     - 686.2 (missed)
+     - 700.2 (missed)

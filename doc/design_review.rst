@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, and each finding below came with a failing case. A
 second reading of the plan added R1 and R2. Unless another run is named, the results are from ``signoff run
---release signoff/spelt_whip.toml`` in the clean-clone .ci/run of c0314c7 (2026-12-23), with all five blocks extracted and
+--release signoff/spelt_whip.toml`` in the clean-clone .ci/run of 281fbfa (2026-12-23), with all five blocks extracted and
 20 mismatch samples where the row asks for them.
 
 .. list-table::
@@ -37,7 +37,7 @@ second reading of the plan added R1 and R2. Unless another run is named, the res
      - Medium
      - zero stays high for two periods after trim falls, with Rf closed, before done rises.
      - whole prints the offset 20 and 30 us after done (40 and 60 us until 2026-12-23, when the two differed by
-       at most 0.00004 mV in any worst sample). At tt the output is within 1.2 uV of its final value 20 us
+       at most 0.00004 mV in any worst sample). At tt the output is within 1.1 uV of its final value 20 us
        after done.
    * - DR4
      - gm/Id of the pair rises at -40 C, so a 14.5 mV range at 27 C would fall to about 11 mV.
@@ -49,7 +49,7 @@ second reading of the plan added R1 and R2. Unless another run is named, the res
        50 to 54 degrees.
      - Medium
      - The pole ratios are sized at typical for ff_cold.
-     - stb at every corner gives 78.2 degrees at worst (ff_cold, follower mode) and 80.6 in normal mode there.
+     - stb at every corner gives 78.0 degrees at worst (ff_cold, follower mode) and 80.4 in normal mode there.
    * - DR6
      - The whole and drift runs set the length of CI.
      - Low
@@ -67,20 +67,21 @@ second reading of the plan added R1 and R2. Unless another run is named, the res
        took 12 minutes 51 s on 8 cores. With the release sign-off of every configuration in make test, the clean-clone
        .ci/run of edc6555 took 15 minutes 20 s on 8 cores (794 s in the spec check of spelt_whip.toml), with
        the runs outside CI named here sharing the machine for its first minutes, and that of c0314c7, alone on
-       the machine, 13 minutes 41 s (698 s in the spec check).
+       the machine, 13 minutes 41 s (698 s in the spec check). With the whole_pd bench and the flow's own
+       planted fault added, that of 281fbfa, alone on the machine, took 17 minutes 46 s (856 s in the spec check).
    * - DR7
      - The drift budget was summed wrongly and the supply and temperature were taken one at a time.
      - Low
      - The budget is 1.76 mV, and drift holds the code at all four combinations of 1.62 or 1.98 V and
        -40 or 85 C, with the temperatures checked in its logs.
-     - drift at tt, ss_hot and ff_cold with 20 samples. The worst is 0.76 mV at ff_cold (sample 17).
+     - drift at tt, ss_hot and ff_cold with 20 samples. The worst is 0.79 mV at ff_cold (sample 19).
    * - R1
      - With zero high the reset gate shorts Cf, beta rises towards 1 and a 300 ohm gate would leave about
        8 degrees in the follower, negative at ff_cold.
      - High
      - About 10 kohm of res_high_po is in series with the reset gate, so Cf still sets beta at crossover.
      - stb runs the follower mode at every corner too, held by our own row follower_phase_margin at 55 degrees.
-       It gives 78.2 to 86.4 degrees.
+       It gives 78.0 to 86.3 degrees.
    * - R2
      - A half-unit sink moves the comparison by a quarter LSB, and on the wrong node it would leave 1.25 LSB.
      - High
@@ -155,7 +156,7 @@ were run beside them.
      - Not mended in the circuit after five attempts (doc/wakeup.rst), and taken as out of reach (see the
        decision below). The trim logic drops a search when pd rises and starts it again after a wake-up
        count, and done rises only after a search without pd (DR15).
-     - powerdown at every corner prints wake_excursion, our own row of at most 50 mV. It reads 669 to 718 mV
+     - powerdown at every corner prints wake_excursion, our own row of at most 50 mV. It reads 669 to 719 mV
        and stands as out of reach. The logic bench's pd cases end on the right code with done low until
        the restarted search ends, and fail on the old logic.
    * - DR11
@@ -212,8 +213,8 @@ beside the benches.
      - High
      - A pd-gated 0.42/0.5 NMOS (xntd) pulls ntail to vss, as xnpd does for first. sw_opamp and the macro are
        drawn again and pass DRC and LVS. ff_hot_high (ff, 1.98 V, 85 C) is a crossing.
-     - powerdown for our own row pd_current (at most 2 uA): 0.10 to 0.32 uA at the CI corners, and 0.14 to
-       1.92 uA at the crossings, the worst at ff_hot_high (``make -j5 crossings`` on c0314c7).
+     - powerdown for our own row pd_current (at most 2 uA): 0.11 to 0.32 uA at the CI corners, and 0.14 to
+       1.92 uA at the crossings, the worst at ff_hot_high (``make -j5 crossings`` on 281fbfa).
    * - DR15
      - The search read pd only on rising clk edges, so a 0.8 us pd pulse between two edges left it running
        while the amplifier was off and the output swung by most of a volt.
@@ -225,7 +226,8 @@ beside the benches.
      - The logic bench and trim_search_tb have cases with a 300 ns pulse between edges and with a pulse across
        an edge. All pass on the new logic (logic_bench 0 failures, trim_search_tb 93 passed), and the new cases
        fail on the old logic (16 and 33 failures in the two benches). The flow gives 0 violations, setup slack
-       3.50 ns and hold slack 0.106 ns. The whole bench was not run with a pd pulse.
+       3.50 ns and hold slack 0.106 ns. These figures are from the clean-clone .ci/run of c0314c7, before DR17.
+       The whole bench was not run with a pd pulse then (DR19).
    * - DR16
      - doc/crossings.rst held the run of 2026-12-22, before the Rf gate move, the pd pin, the exact devices
        and the new tail.
@@ -234,16 +236,16 @@ beside the benches.
        added, and at ff_hot_high.
      - ``make -j5 crossings`` on c0314c7 (doc/crossings.rst). Every block works at every crossing. gain_1mhz
        misses at ss_passives_low (7.03 dB, out of reach as at ff_cold), tail_headroom reads 46.8 mV there
-       against our own 50 mV and is listed in signoff/pending, and wake_excursion misses everywhere. The
+       against our own 50 mV and was listed in signoff/pending (mended in DR18), and wake_excursion misses everywhere. The
        narrowest trim range is 13.17 mV at ss_cold_high.
 
 Decision on DR10. Five recorded attempts show that the jump comes from building the class-A second stage's
 current from nothing at each wake-up, and the two routes left, a switch in series with out and a class-AB
 second stage, are outside the specification. wake_excursion is therefore taken as out of reach. Its out_of_reach
 names doc/attempts/wake_excursion_2.rst, _4.rst and _5.rst, the row keeps its 50 mV limit and stays printed in
-signoff/pending with its figure (718 mV at ff_cold, best attempt 252 to 445 mV on the schematic), and the
+signoff/pending with its figure (719 mV at ff_cold, best attempt 252 to 445 mV on the schematic), and the
 datasheet tells the integrator to hold the mixer off for the wake-up time. The release run of spelt_whip.toml
-in the clean-clone .ci/run of c0314c7 prints it as unmet and recorded as out of reach, with SIGNOFF OPEN.
+in the clean-clone .ci/run of 281fbfa prints it as unmet and recorded as out of reach, with SIGNOFF OPEN.
 
 Review of the signed release
 ----------------------------
@@ -284,8 +286,8 @@ beside it. The findings were mended in the release below, whose figures are from
      - The tail and its diode are twice as wide (xmt 80 fingers of 20/0.5, xmtd 6, W/L 3200, the mirror ratio
        kept). vref and the pair are unchanged. sw_opamp and the macro are drawn again and pass DRC and LVS.
      - The tail bench gives 91.1 to 265.9 mV at the four CI corners and 69.1 to 286.0 mV at the crossings, the
-       least at ss_passives_low (``make -j5 crossings`` on 281fbfa). No other row moves by more than about 2%.
-       The macro grows from 235.6 to 254.7 um wide.
+       least at ss_passives_low (``make -j5 crossings`` on 281fbfa). Of the other rows only pd_current moves
+       by more than about 2% (0.104 to 0.109 uA at ss_cold). The macro grows from 235.6 to 254.7 um wide.
    * - DR19
      - No run put a pd pulse into a search on the transistors, and the datasheet said that any pd pulse
        abandons a search, which is not true of a pulse after the last decision. Two wake-up records were loose.

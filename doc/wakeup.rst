@@ -4,15 +4,15 @@ Wake-up from power-down
 When pd falls, the bias core restarts in 0.3 to 1.5 us and the op-amp comes back as a closed loop through Cf
 and Rf. The output then has to stay near vref, because the mixer behind it is DC-coupled. Our own row
 wake_excursion limits the peak of \|out - vref\| after pd falls to 50 mV, and the adopted design does not meet
-it. The powerdown bench on the extracted blocks gives 669 to 718 mV at the four CI corners (718.5 mV at ff_cold
-in the clean-clone .ci/run of c0314c7) and 681 to 740 mV at the crossings (``make -j5 crossings`` on c0314c7).
-The output is more than 50 mV from vref for 3.4 to 8.1 us at the CI corners. The code on the
+it. The powerdown bench on the extracted blocks gives 669 to 719 mV at the four CI corners (719.2 mV at ff_cold
+in the clean-clone .ci/run of 281fbfa) and 682 to 742 mV at the crossings (``make -j5 crossings`` on 281fbfa).
+The output is more than 50 mV from vref for 3.2 to 7.9 us at the CI corners. The code on the
 pins is kept, and the trim logic starts a search again when pd was high during it (Production trim, Power-down
 during a search), so the jump costs settling time but no wrong code.
 
 After the five attempts below, the design review takes the row as out of reach (Review of the release
 candidate, Decision on DR10). The row keeps its 50 mV limit and stays printed as unmet in signoff/pending, with
-718.5 mV as the adopted design's figure and attempt 5 as the best attempt. Its out_of_reach names the records
+719.2 mV as the adopted design's figure and attempt 5 as the best attempt. Its out_of_reach names the records
 of attempts 2, 4 and 5, the three aimed at the second stage's start-up.
 
 Why the output jumps

@@ -8,8 +8,9 @@ signoff/spelt_whip.toml powerdown --corner C --schematic`` at tt, ss_cold and ff
 of the schematic. It was not run on an extraction.
 
 The peak of \|out - vref\| after pd falls was 252 mV at tt, 445 mV at ss_cold and 267 mV at ff_cold, the best of
-the five attempts. The adopted design gives 670 to 719 mV on the extracted blocks at the four CI corners, the worst
-718.5 mV at ff_cold in the clean-clone CI run of c07bbd5.
+the five attempts. The adopted design gives 669 to 719 mV on the extracted blocks at the four CI corners, the worst
+719.2 mV at ff_cold, in the clean-clone .ci/run of 281fbfa (the powerdown bench of ``signoff run --release
+signoff/spelt_whip.toml``, 2026-12-23).
 
 The attempt still misses the 50 mV limit at every corner run. On release the second stage goes from no current
 to 1.8 mA within a few ns, and a replica 16 mV off the gate voltage the NMOS needs leaves a 10% current imbalance,

@@ -28,7 +28,7 @@ switches the macro off, holding out at vref, and the code stays on its pins.
 
 ## Results
 
-Figures from `signoff run --release signoff/spelt_whip.toml` run by `.ci/run` on a clean clone of c0314c7 on
+Figures from `signoff run --release signoff/spelt_whip.toml` run by `.ci/run` on a clean clone of 281fbfa on
 2026-12-23, at tt, ss_hot, ss_cold and ff_cold, with 20 fixed-seed mismatch samples where a row asks for them.
 All five blocks are simulated from Magic's capacitance extraction of their layouts, each device's fingers merged
 as one instance of the drawn finger with m and mult, plus the estimated wiring between blocks, so every
@@ -41,42 +41,45 @@ Each drawn block also passes DRC, LVS and a row of its own (doc/layout.rst).
 |---|---|---|---|---|---|
 | function_gain_typical | at least 5, at most 7 | 5.99 | dB | tt | met |
 | function_gain_corners | at least 5, at most 7 | 7.03 | dB | ff_cold | missed, out of reach, pending |
-| function_offset_typical | at most 0.8 | 0.002481 | mV | tt | met |
-| function_offset_corners | at most 0.8 | 0.1002 | mV | ss_cold | met |
-| offset_trimmed | at most 0.8 | 0.3588 | mV | ss_hot sample 1 | met |
+| function_offset_typical | at most 0.8 | 0.002006 | mV | tt | met |
+| function_offset_corners | at most 0.8 | 0.1003 | mV | ss_cold | met |
+| offset_trimmed | at most 0.8 | 0.3209 | mV | ss_hot sample 10 | met |
 | trim_search | at least 1 | 1 | pass | tt sample 1 | met |
-| offset_drift | at most 2 | 0.7601 | mV | ff_cold sample 17 | met |
-| trim_range_pos | at least 12 | 13.43 | mV | ss_cold | met |
-| trim_range_neg | at least 12 | 13.52 | mV | ss_cold | met |
-| dac_monotonic | at least 0 | 0.7251 | LSB | tt sample 13 | met |
-| offset_untrimmed_sigma | at most 3 | 0.7936 | mV | tt, sigma of 20 samples | met (stretch) |
+| offset_drift | at most 2 | 0.7917 | mV | ff_cold sample 19 | met |
+| trim_range_pos | at least 12 | 13.42 | mV | ss_cold | met |
+| trim_range_neg | at least 12 | 13.49 | mV | ss_cold | met |
+| dac_monotonic | at least 0 | 0.7255 | LSB | tt sample 13 | met |
+| offset_untrimmed_sigma | at most 3 | 0.7162 | mV | tt, sigma of 20 samples | met (stretch) |
 | gain_1mhz | at least 5, at most 7 | 7.038 | dB | ff_cold | missed, out of reach, pending |
 | flatness | at most 1 | 0.4602 | dB | ff_cold | met |
-| rolloff_30mhz | at least -3 | -1.297 | dB | ss_hot | met |
-| bandwidth | at least 45 | 53.89 | MHz | ss_cold | met (stretch) |
-| phase_margin | at least 55 | 78.18 | deg | ff_cold | met |
-| startup | at most 5 | 1.415 | us | ss_cold | met |
-| noise_10mhz | at most 10 | 7.215 | nV/rtHz | ss_hot | met |
-| im3 | at most -50 | -73.98 | dBc | ss_cold | met |
-| power | at most 9.5 | 6.89 | mW | tt | met |
-| model_gain_10mhz | at most 0.5 | 0.0345 | dB | ss_cold | met |
+| rolloff_30mhz | at least -3 | -1.275 | dB | ss_cold | met |
+| bandwidth | at least 45 | 54.21 | MHz | ss_cold | met (stretch) |
+| phase_margin | at least 55 | 77.99 | deg | ff_cold | met |
+| startup | at most 5 | 1.417 | us | ss_cold | met |
+| noise_10mhz | at most 10 | 7.163 | nV/rtHz | ss_hot | met |
+| im3 | at most -50 | -74.03 | dBc | ss_cold | met |
+| power | at most 9.5 | 6.892 | mW | tt | met |
+| model_gain_10mhz | at most 0.5 | 0.0339 | dB | ss_cold | met |
 | logic_bench | at most 0 | 0 | count | tt | met |
 | logic_reset | at most 0 | 0 | count | tt | met |
 | flow_violations | at most 0 | 0 | count | tt | met |
-| flow_setup_slack | at least 0 | 3.504 | ns | tt | met |
-| flow_hold_slack | at least 0 | 0.106 | ns | tt | met |
-| trim_decide (own) | at most 1.5 | 0.5883 | us | ss_cold | met |
+| flow_setup_slack | at least 0 | 3.725 | ns | tt | met |
+| flow_hold_slack | at least 0 | 0.1235 | ns | tt | met |
+| trim_decide (own) | at most 1.5 | 0.5879 | us | ss_cold | met |
 | latch_decisions (own) | at most 0 | 0 | count | tt | met |
-| trim_shift (own) | at least 0.4, at most 0.6 | 0.509 | LSB | ss_hot | met |
-| follower_phase_margin (own) | at least 55 | 78.18 | deg | ff_cold | met |
-| trim_residual (own) | at most 1 | 0.6449 | share | ss_hot | met |
-| lowband_shift (own) | at most 0.2 | 0.0027 | mV | ss_cold | met |
+| trim_shift (own) | at least 0.4, at most 0.6 | 0.5092 | LSB | ss_hot | met |
+| follower_phase_margin (own) | at least 55 | 77.99 | deg | ff_cold | met |
+| trim_residual (own) | at most 1 | 0.6431 | share | ss_hot | met |
+| lowband_shift (own) | at most 0.2 | 0.0028 | mV | ss_cold | met |
 | lowband_hd2 (own) | at most -60 | -103.6 | dBc | ss_hot | met |
 | lowband_hd3 (own) | at most -60 | -112.4 | dBc | ss_hot | met |
-| pd_current (own) | at most 2 | 0.3196 | uA | ff_cold | met |
-| wakeup (own) | at most 50 | 30.34 | us | ss_hot | met |
-| tail_headroom (own) | at least 50 | 77.54 | mV | ss_hot | met |
-| wake_excursion (own) | at most 50 | 718.5 | mV | ff_cold | missed, out of reach, pending |
+| pd_current (own) | at most 2 | 0.3199 | uA | ff_cold | met |
+| wakeup (own) | at most 50 | 30.18 | us | ss_hot | met |
+| tail_headroom (own) | at least 50 | 91.12 | mV | ss_cold | met |
+| wake_excursion (own) | at most 50 | 719.2 | mV | ff_cold | missed, out of reach, pending |
+| flow_pd_endpoints (own) | at most 0 | 0 | count | tt | met |
+| pd_search_offset (own) | at most 0.8 | 0.1003 | mV | ss_cold | met |
+| pd_search_pass (own) | at least 1 | 1 | pass | tt | met |
 
 Three rows are not met, and each stands as out of reach with three records of attempts in doc/attempts/. The
 gain rows miss at ff_cold because cap_mim_m3_1 spreads 2.02 dB over its corners against the 2.0 dB window
@@ -84,22 +87,28 @@ gain rows miss at ff_cold because cap_mim_m3_1 spreads 2.02 dB over its corners 
 falls, misses at every corner because the class-A second stage builds its current from nothing at each wake-up
 (doc/wakeup.rst, records wake_excursion_2, _4 and _5). All three stay printed in signoff/pending with their
 figures. The worst margins corner by corner are in doc/margins.rst, from the same run. In the same run the
-assembled macro's own configuration gives 5.021 to 7.040 dB at 1 MHz over tt, ss_cold and ff_cold (7.040 dB at
-ff_cold, out of reach for the same spread) and at most 5.60 nV/rtHz at 10 MHz. The clean-clone `.ci/run` of
-c0314c7 took 13 minutes 41 s on 8 cores, alone on the machine.
+assembled macro's own configuration gives 5.021 to 7.039 dB at 1 MHz over tt, ss_cold and ff_cold (7.039 dB at
+ff_cold, out of reach for the same spread) and at most 5.58 nV/rtHz at 10 MHz. The clean-clone `.ci/run` of
+281fbfa took 17 minutes 46 s on 8 cores, alone on the machine.
 
-At the crossings of the ranges that the CI corners leave out (`make -j5 crossings` on c0314c7,
-doc/crossings.rst) every block works. The power-down current is highest at ff, 1.98 V, 85 C, 1.92 uA against
-2 uA. Our own tail_headroom reads 46.8 mV against 50 mV at ss_passives_low and is listed in signoff/pending.
+At the crossings of the ranges that the CI corners leave out (`make -j5 crossings` on 281fbfa,
+doc/crossings.rst) every block works, and only the gain at 1 MHz at the low MIM corner and wake_excursion miss,
+both out of reach as above. The power-down current is highest at ff, 1.98 V, 85 C, 1.92 uA against 2 uA. Our own
+tail_headroom is least at ss_passives_low, 69.1 mV against 50 mV, since the tail was made twice as wide.
+
+A pd pulse between two clock edges during a trim search abandons it and the search runs again (doc/trim.rst).
+The whole_pd bench runs that case on the whole circuit at the four CI corners, and the restarted search ends on
+the same code and offset as an undisturbed one (rows pd_search_offset and pd_search_pass). pd reaches the
+search's state only through its synchroniser, which the flow's own row flow_pd_endpoints holds at 0 endpoints.
 
 ### Release verdicts
 
-`make test` runs `signoff run --release` on every configuration. In the clean-clone `.ci/run` of c0314c7 the last
+`make test` runs `signoff run --release` on every configuration. In the clean-clone `.ci/run` of 281fbfa the last
 lines were:
 
 | Configuration | Verdict as printed | Open |
 |---|---|---|
-| spelt_whip | SIGNOFF OPEN spelt_whip (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals | gain_1mhz (7.04 dB) and function_gain_corners (7.03 dB) at ff_cold, wake_excursion (718 mV at ff_cold), each unmet and recorded as out of reach |
+| spelt_whip | SIGNOFF OPEN spelt_whip (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals | gain_1mhz (7.04 dB) and function_gain_corners (7.03 dB) at ff_cold, wake_excursion (719 mV at ff_cold), each unmet and recorded as out of reach |
 | spelt_whip_macro | SIGNOFF OPEN spelt_whip_macro (not signed off): 5 passed; open: spec; not applicable: rebuilt, goals, faults | macro_gain_1mhz (7.04 dB at ff_cold), unmet and recorded as out of reach |
 | sw_bias | SIGNOFF PASS sw_bias: 5 passed; not applicable: lef, rebuilt, goals, faults | |
 | sw_dcfb | SIGNOFF PASS sw_dcfb: 5 passed; not applicable: lef, rebuilt, goals, faults | |
