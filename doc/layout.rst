@@ -259,12 +259,12 @@ way for comparison.
      - 78.92
 
 ``make fingers`` was run again on 133e3aa, after the op-amp's tail got its own reference and sw_opamp was redrawn,
-and once more on 5e671f5, after the pull-down on ntail went in, with the same figures to every printed digit.
-The two netlists again agree to every printed digit (0 figures outside 1%). The DAC's range is 20.432 and
-20.582 mV at ss_hot and 14.644 and 14.684 mV at ff_cold, the smallest step 0.9945 and 0.9964 LSB, the centre step
-0.9956 and 0.9966 LSB, the gain at 1 MHz 5.0187 and 7.0376 dB, and the phase margins 84.80 and 80.57 deg in
-normal mode and 83.35 and 78.18 deg as a follower. The range at ff_cold is lower than in the table above because
-the new tail carries more current there, which raises gm1.
+on 5e671f5, after the pull-down on ntail went in, and on 281fbfa, after the tail was made twice as wide, each
+time with the two netlists agreeing to every printed digit (0 figures outside 1%). On 281fbfa the DAC's range is
+20.298 and 20.425 mV at ss_hot and 14.629 and 14.670 mV at ff_cold, the smallest step 0.9949 and 0.9964 LSB, the
+centre step 0.9957 and 0.9967 LSB, the gain at 1 MHz 5.0188 and 7.0376 dB, and the phase margins 84.58 and
+80.38 deg in normal mode and 83.13 and 77.99 deg as a follower. The range at ff_cold is lower than in the table
+above because the tail, since it got its own reference, carries more current there, which raises gm1.
 
 The merged netlist agrees with the extraction to every digit that the benches print. The gain at 1 MHz is set by
 the capacitors, and the phase margin moves by less than 0.1% even with the summed width. The DAC is where that
