@@ -93,7 +93,7 @@ second reading of the plan added R1 and R2. Unless another run is named, the res
        32, held by our own row trim_shift at 0.4 to 0.6 LSB of the mean step. It gives 0.498 to 0.509 LSB over
        the corners. An 18% deficit of the centre step against the mean step, seen earlier at the corners, was
        an artefact of merging the fingers to the summed width with nf. On the drawn devices the centre step is
-       0.995 LSB at ss_hot and 0.996 LSB at ff_cold (DR11).
+       0.996 LSB at ss_hot and 0.997 LSB at ff_cold (DR11, make fingers on 281fbfa).
 
 Review of the landed circuit
 ----------------------------

@@ -9,9 +9,8 @@ xm2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=40 mult=40 ad=0.7
 
 * tail and its reference
 * The tail mirrors two folding-source fingers, so its current follows the folding sources at every corner
-* and when pd falls. Low resistors raise every bias current by a third while its Vds is vref less the pair's
-* Vgs, so at L 0.5 it is W/L 3200, 80 fingers over a diode of 6 (the ratio 40/3 kept): 69 mV of Vds over
-* Vdsat at ss, 1.62 V, 85 C with resistors low, where W/L 1600 left 47 mV.
+* and when pd falls. Low resistors raise every bias current by a third, so the tail is W/L 3200 at L 0.5
+* (80 fingers over a diode of 6) to keep 50 mV of Vds over Vdsat at ss, 1.62 V, 85 C.
 xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=80 mult=80 ad=2.9 as=3.05 pd=20.29 ps=21.3
 xmtp ntail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=2 mult=2 ad=2.9 as=3.05 pd=20.29 ps=21.3
 xmtd ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=6 mult=6 ad=2.9 as=3.05 pd=20.29 ps=21.3
