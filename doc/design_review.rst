@@ -130,7 +130,7 @@ in it, with a few cases run beside the benches. The results below are from the r
        same way, and trim_decide takes the slowest. The datasheet states the vref source impedances run.
      - trimstep at every corner gives 0.16 to 0.59 us against our own 1.5 us row, the slowest
        being the same-way decision at ss_cold. At ss_cold with vref behind 10 kohm to 10 Mohm every decision is
-       correct, the slowest 1.07 us at 100 kohm (doc/datasheet.rst, on edc6555).
+       correct, the slowest 1.07 us at 100 kohm (doc/datasheet.rst, on 281fbfa).
 
 Review of the drawn macro
 -------------------------
