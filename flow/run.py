@@ -153,13 +153,15 @@ def pd_endpoints(text):
         raise FlowError("the timing log does not close the list of pd's endpoints")
     if len(listed) != len(re.findall(r"(?m)^pd_endpoint\b", text)):
         raise FlowError("a line of pd's endpoints has no pin, cell and port")
-    flags = {name.rsplit("/", 1)[0] for name, cell, pin in listed
-             if cell.startswith("sky130_fd_sc_hd__dfbbp_") and pin in ("SET_B", "RESET_B")}
+    flags, others = set(), 0
+    for name, cell, pin in listed:
+        if cell.startswith("sky130_fd_sc_hd__dfbbp_") and pin in ("SET_B", "RESET_B"):
+            flags.add(name.rsplit("/", 1)[0])
+        else:
+            others += 1
     if not flags:
         raise FlowError("pd reaches no set or reset pin of a set-reset flop, so its flag is missing")
-    others = [name for name, cell, pin in listed
-              if not (cell.startswith("sky130_fd_sc_hd__dfbbp_") and pin in ("SET_B", "RESET_B"))]
-    return len(others) + len(flags) - 1
+    return others + len(flags) - 1
 
 
 def check_annotation(text):
