@@ -43,7 +43,8 @@ about 2 minutes on 5 cores.
      - -40 C
      - res and cap high
 
-ff_hot_high is where leakage is largest, so it sets the worst power-down current over the specified range.
+The crossings take the process between ss and ff only. ff_hot_high is where leakage is largest among them, so
+it sets the worst power-down current over the supply and temperature range at the tt, ss and ff corners.
 
 Results
 -------
@@ -59,10 +60,10 @@ Every block works at every crossing. Two rows miss:
 
 The tail's headroom is least at ss_passives_low, 69.1 mV against our own 50 mV row. Low resistors raise every
 bias current of the beta multiplier by about a third, and the tail's Vdsat with it, so the tail was made twice
-as wide after it read 46.8 mV there (doc/failures.rst). The power-down current is highest at ff_hot_high,
-1.92 uA against the 2 uA row. Before ntail got its pull-down it was 2.40 uA there. The trim range is narrowest
-at ss_cold_high, 13.17 mV against 12 mV, and reaches 22.2 mV at ss_passives_low. No row bounds it from above,
-and the wider range costs only resolution there (an LSB of 0.70 mV).
+as wide after it read 46.8 mV there (doc/failures.rst). Of these crossings the power-down current is highest
+at ff_hot_high, 1.92 uA against the 2 uA row. Before ntail got its pull-down it was 2.40 uA there. The trim
+range is narrowest at ss_cold_high, 13.17 mV against 12 mV, and reaches 22.2 mV at ss_passives_low. No row
+bounds it from above, and the wider range costs only resolution there (an LSB of 0.70 mV).
 
 .. list-table::
    :header-rows: 1

@@ -60,7 +60,10 @@ Step by step
    are ignored while the search runs.
 7. To check the result, wait at least 20 us after done and measure out against vref. It should be within
    0.8 mV. Within the first 20 us the Rf Cf time constant can still show the last decision (the whole bench
-   reads the offset 20 and 30 us after done).
+   reads the offset 20 and 30 us after done). This wait holds with vref supplied through about 10 kohm, as in
+   the pin table of the datasheet. Every decision drags vref through Cf, and vref recovers through its own
+   source, so with a higher source impedance out is still far from vref 20 and 30 us after done. The check
+   fails there and must wait longer.
 
 In the field
 ------------

@@ -93,8 +93,9 @@ ff_cold, out of reach for the same spread) and at most 5.58 nV/rtHz at 10 MHz. T
 
 At the crossings of the ranges that the CI corners leave out (`make -j5 crossings` on 281fbfa,
 doc/crossings.rst) every block works, and only the gain at 1 MHz at the low MIM corner and wake_excursion miss,
-both out of reach as above. The power-down current is highest at ff, 1.98 V, 85 C, 1.92 uA against 2 uA. Our own
-tail_headroom is least at ss_passives_low, 69.1 mV against 50 mV, since the tail was made twice as wide.
+both out of reach as above. Over supply and temperature at the tt, ss and ff corners, the power-down current is
+highest at ff, 1.98 V, 85 C, 1.92 uA against 2 uA. Our own tail_headroom is least at ss_passives_low, 69.1 mV
+against 50 mV, since the tail was made twice as wide.
 
 A pd pulse between two clock edges during a trim search abandons it and the search runs again (doc/trim.rst).
 The whole_pd bench runs that case on the whole circuit at the four CI corners, and the restarted search ends on
